@@ -1,0 +1,3 @@
+* ldo_ap placeholder
+.subckt ldo_ap vin vss
+.ends

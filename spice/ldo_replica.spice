@@ -1,0 +1,3 @@
+* ldo_replica placeholder
+.subckt ldo_replica vin vss
+.ends
