@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL     := build/ctrl
 RTL      := rtl/amaldo_ctrl.sv
 
-.PHONY: all ctrl sim test check clean
+.PHONY: all ctrl sim blocks test check clean
 
 all: ctrl
 
@@ -44,6 +44,12 @@ $(CTRL)/amaldo_ctrl_cells.spice: $(CTRL)/amaldo_ctrl.json flow/ctrl_views.py
 
 sim: all
 	signoff sim signoff/amaldo.toml load_step --corner tt
+
+# Block testbenches with no row of their own, at every corner
+blocks: all
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	    signoff sim signoff/amaldo.toml ap --corner $$corner || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

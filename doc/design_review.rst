@@ -11,7 +11,8 @@ amaldo design review
 
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, and who worked each case by hand from the kit's
-device tables. A second reading of the plan added case S1. The table below
+device tables. A second reading of the plan added case S1, which was then
+run on the whole circuit. The table below
 gives each failing case, its severity, the fix and the run that covers it.
 
 .. list-table::
@@ -76,7 +77,10 @@ gives each failing case, its severity, the fix and the run that covers it.
      - After a 5 to 0 mA release the array holds VOUT near VIN for 1 to
        2 us.
      - medium
-     - An overshoot clamp sized for the array's current.
+     - An overshoot clamp sized for the array's current holds VOUT after a
+       peak of 190 to 235 mV. Still open: VOUT returns within 10 mV in the
+       2 us before the next step only at ss_cold, because the code's last
+       coarse steps down disturb it (by 20 to 45 mV at ff_hot).
      - load_step bench (overshoot_mv, recovery_us)
    * - R9
      - The stability benches held MPA at its set current only, and missed
@@ -88,8 +92,10 @@ gives each failing case, its severity, the fix and the run that covers it.
      - A weak-inversion EA of 1 MHz slews its output to its working level
        in about 3 us, past the start-up limit.
      - medium
-     - EA slew of at least 2.5 V/us.
-     - ea bench (slew_v_per_us), row startup
+     - EA slew of at least 2.5 V/us was planned. The AP loop needs 4 pF of
+       C_B, which leaves 1.2 V/us at tt (ea bench), and start-up still
+       settles within 1.02 us at every corner.
+     - row startup, ea bench (slew_v_per_us)
    * - R11
      - About 42 whole-circuit transients of 4 CPU-minutes each do not fit
        the CI time.
@@ -97,3 +103,15 @@ gives each failing case, its severity, the fix and the run that covers it.
      - 2 CPU-minutes per whole-circuit transient, the accuracy bench starts
        at its operating point, CI prints its CPU time.
      - CI log (CPU time line)
+   * - S1
+     - A 0 to 5 mA step soon after a release finds the EA wound down while
+       VOUT sat high, and was expected to exceed 150 mV. The load step had
+       only one rising step, from rest.
+     - high
+     - The overshoot clamp holds VOUT during a release, so EAO falls by
+       about 0.11 V and not to its tail node (load_step at tt, run
+       once with EAO probed). A step 0.3 us after a
+       release dips 117 mV against 95 mV from rest at tt, and at most
+       119 mV at any corner.
+     - load_step steps 2 us and 0.3 us after a release, project row
+       undershoot_release

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt ldo_comparator vin vss inp inn clk out nbias pbias ena enb
+* nbias is not used here. The port keeps the common bias interface.
 
 * ----------------------------------------------------------------------------
 * Preamp
@@ -10,20 +11,26 @@
 * The input pair sits in its own well tied to the tail, because X can be as
 * little as 0.55 V below VIN and the body effect would eat the tail's headroom.
 
-* tail, 2 uA from pbias
+* Tail from pbias. W=8 would give 4 uA at the diode's VSD, but the tail runs
+* at about 0.25 V, where the short L=1 device gives 2.3 to 2.6 uA.
 XMtail  tail  pbias  vin   vin   sky130_fd_pr__pfet_01v8     w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, lvt for headroom, area for offset
-XMia    pa    inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-XMib    pb    inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* input pair, lvt for headroom, 29 um2 each for about 3 mV of offset
+XMia    pa    inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=16 l=1.8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMib    pb    inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=16 l=1.8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* long diode loads, gain of about 4 and a level that suits the latch inputs
-XMla    pa    pa     vss   vss   sky130_fd_pr__nfet_01v8     w=1  l=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlb    pb    pb     vss   vss   sky130_fd_pr__nfet_01v8     w=1  l=16  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* diode loads with cross-coupled positive feedback at half their gm, for a
+* gain of about 5.3 and a level that suits the latch inputs
+XMla    pa    pa     vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMlb    pb    pb     vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=5  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMxa    pa    pb     vss   vss   sky130_fd_pr__nfet_01v8     w=0.6 l=5  ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMxb    pb    pa     vss   vss   sky130_fd_pr__nfet_01v8     w=0.6 l=5  ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ----------------------------------------------------------------------------
 * Clock gate
 * ----------------------------------------------------------------------------
+* Every PMOS in the logic is L=0.18, because at L=0.15 an off pfet_01v8 leaks
+* about 45 nA/um at ff_hot with 1.98 V across it.
 XMgn1   clkb  clk    gm    vss   sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 XMgn2   gm    ena    vss   vss   sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 XMgp1   clkb  clk    vin   vin   sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -34,6 +41,9 @@ XMcp    clkg  clkb   vin   vin   sky130_fd_pr__pfet_01v8     w=1.26 l=0.18 ad=0.
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
+* Inputs at W=1 L=1 for matching. They are kept small because their gate
+* charge kicks pa and pb on each edge, and that kick reaches X through the
+* input pair's overlap capacitance.
 XMst    ts    clkg   vss   vss   sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsa    da    pa     ts    vss   sky130_fd_pr__nfet_01v8     w=1  l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb    db    pb     ts    vss   sky130_fd_pr__nfet_01v8     w=1  l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58

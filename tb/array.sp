@@ -124,7 +124,6 @@ echo "fine_ratio = $&fine_ratio"
 alter vhold dc = 0
 op
 let leak_ua = -1e6 * i(vin)
-
 echo "leak_ua = $&leak_ua"
 .endc
 

@@ -49,7 +49,7 @@ Cx     x      vin  0.5p
 
 * xr on inp, with the ramp or the +-1 mV square in series. The ramp runs up
 * and back down, 0.5 mV per decision, and the offset is the mean of the two
-* flips, which takes out the quantisation and any memory of the last
+* flips, which takes out the quantization and any memory of the last
 * decision. The square turns on clock falling edges, so each decision sees a
 * settled input of the other sign and the output toggles every period.
 Vramp  r1     level  pwl(0 {-20m*ramp} 1u {-20m*ramp} 9u {20m*ramp} 17u {-20m*ramp})
@@ -71,6 +71,10 @@ XMlp   outb   out  vaux  vaux  sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.29
 Cw_out out    0    2f
 
 .control
+* The default reltol leaves about 1 mV of error on the preamp outputs, which
+* is as large as the signal a 1 mV input gives, so decisions near the
+* threshold turned on the time step.
+option reltol=1e-4
 save v(vin) v(out) v(clk) v(kick) vin#branch
 
 * offset: inp - inn from -20 to +20 mV and back
@@ -107,6 +111,7 @@ meas tran clk3 when v(clk)=$half rise=1 td=500n
 meas tran out3 when v(out)=$high rise=1 td=500n
 meas tran clk4 when v(clk)=$half rise=1 td=600n
 meas tran out4 when v(out)=$low fall=1 td=600n
+* worst of the four edges
 let d1 = out1 - clk1
 let d2 = out2 - clk2
 let d3 = out3 - clk3

@@ -225,7 +225,8 @@ def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=0.010)
 
     The first rise starts from rest at no load and the first fall is the
     first release from 5 mA. Undershoot is taken against the settled
-    no-load level, for every rise."""
+    no-load level, for every rise, and the later rises (after a release)
+    are also reported on their own."""
     events = sorted(rises + falls)
     end = rows[-1][0]
 
@@ -238,21 +239,29 @@ def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=0.010)
     level_light = mean(light)
     level_heavy = mean(heavy)
 
-    undershoot = max(level_light - min(v for _, v in window(rows, rise, next_event(rise)))
-                     for rise in rises)
+    dips = [level_light - min(v for _, v in window(rows, rise, next_event(rise)))
+            for rise in rises]
     release = window(rows, falls[0], next_event(falls[0]))
     overshoot = max(v for _, v in release) - level_heavy
-    recovery = settle_time([[t, v] for t, v in release], falls[0], level_light, recovery_band)
+    try:
+        recovery = settle_time([[t, v] for t, v in release], falls[0], level_light, recovery_band)
+    except FigureError:
+        recovery = None
 
-    return {
-        "undershoot_mv":     1e3 * undershoot,
-        "ripple_light_mvpp": 1e3 * peak_to_peak(light),
-        "ripple_heavy_mvpp": 1e3 * peak_to_peak(heavy),
-        "error_mv":          1e3 * abs(level_heavy - vref),
-        "overshoot_mv":      1e3 * overshoot,
-        "recovery_us":       1e6 * recovery,
-        "iload_ma":          1e3 * mean(window(rows, falls[0] - settle_window, falls[0], column=2)),
+    figures = {
+        "undershoot_mv":         1e3 * max(dips),
+        "undershoot_first_mv":   1e3 * dips[0],
+        "ripple_light_mvpp":     1e3 * peak_to_peak(light),
+        "ripple_heavy_mvpp":     1e3 * peak_to_peak(heavy),
+        "error_mv":              1e3 * abs(level_heavy - vref),
+        "overshoot_mv":          1e3 * overshoot,
+        "iload_ma":              1e3 * mean(window(rows, falls[0] - settle_window, falls[0], column=2)),
     }
+    if len(dips) > 1:
+        figures["undershoot_release_mv"] = 1e3 * max(dips[1:])
+    if recovery is not None:
+        figures["recovery_us"] = 1e6 * recovery
+    return figures
 
 
 def enable_settle(rows, vdd, tolerance=0.02, final_window=0.5e-6):
@@ -307,6 +316,9 @@ def main(arguments):
         figures = load_step(read_table(_in_run(rest[0]), 3), _times(rest[1]), _times(rest[2]), _vref())
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
+        if "recovery_us" not in figures:
+            print("figures.py: no recovery_us, the output does not return within 10 mV "
+                  "of its no-load level before the next step", file=sys.stderr)
 
     elif command == "settle" and len(rest) == 1:
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))

@@ -20,10 +20,10 @@ Rclk    clks  clk   50
 Ven     ens   0     PWL(0 0 100n 0 101n {vdd})
 Ren     ens   en    50
 
-* One tenth of the load, 10 ns edges: rise at 3 us, release at 7 us, rise
+* One tenth of the load, 10 ns edges: rise at 4 us, release at 8 us, rise
 * again 2 us and 0.3 us after a release.
-Iset    0     set   PWL(0 0  3u 0  3.01u 0.5m  7u 0.5m  7.01u 0
-+                   9u 0  9.01u 0.5m  10u 0.5m  10.01u 0  10.3u 0  10.31u 0.5m)
+Iset    0     set   PWL(0 0  4u 0  4.01u 0.5m  8u 0.5m  8.01u 0
++                   10u 0  10.01u 0.5m  11u 0.5m  11.01u 0  11.3u 0  11.31u 0.5m)
 
 * ----------------------------------------------------------------------------
 * Macro and load
@@ -36,9 +36,23 @@ Xload   vload 0     set   bench_load
 .control
 set num_threads=1
 save vout vsense#branch
-tran 5n 11.3u
+save @m.xdut.xcore.xap.xmpa.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id]
+tran 5n 12.3u
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.txt v(vout) i(vsense)
+
+* Pass device at 5 mA, over the microsecond before the release
+* MPR is one of MPA's hundred fingers, so 100 MPR is MPA's set current.
+meas tran load avg i(vsense) from=7u to=8u
+meas tran pass avg @m.xdut.xcore.xap.xmpa.msky130_fd_pr__pfet_01v8[id] from=7u to=8u
+meas tran replica avg @m.xdut.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id] from=7u to=8u
+let pass_ma = 1e3 * abs(pass)
+let set_ma = 1e5 * abs(replica)
+let array_share = 1 - pass_ma / (1e3 * abs(load))
+echo "pass_ma = $&pass_ma"
+echo "set_ma = $&set_ma"
+echo "array_share = $&array_share"
 .endc
 .end

@@ -27,8 +27,8 @@ set num_threads=1
 save vin#branch vout ready
 tran 5n 0.6u
 meas tran ivin avg i(vin) from=0.1u to=0.6u
-meas tran vpd find v(vout) at=0.6u
-meas tran vready find v(ready) at=0.6u
+meas tran vpd avg v(vout) from=0.1u to=0.6u
+meas tran vready max v(ready) from=0.1u to=0.6u
 let ipd = -1e6 * ivin
 let vout_mv = 1e3 * vpd
 echo "ipd_ua = $&ipd"

@@ -14,20 +14,22 @@ Vref    vrefs 0     {vref}
 Rref    vrefs vref  10k
 Vclk    clks  0     PULSE(0 {vdd} 0 1n 1n 49n 100n)
 Rclk    clks  clk   50
-Ven     ens   0     DC {vdd}
+Ven     ens   0     PWL(0 0 20n 0 21n {vdd})
 Ren     ens   en    50
 Iset    0     set   DC 0
 
 Xdut    vin   0     vout  vref  clk  en  ready  amaldo
 Xload   vout  0     set   bench_load
 
-* Five whole clock periods once the integrator runs
+* EN starts low, because the flip-flops of the cell view take an arbitrary
+* state in an operating point. Five whole clock periods once the integrator
+* runs.
 .control
 set num_threads=1
 save vin#branch ready
-tran 5n 2u
-meas tran ivin avg i(vin) from=1.5u to=2u
-meas tran vready find v(ready) at=2u
+tran 5n 2.5u
+meas tran ivin avg i(vin) from=2u to=2.5u
+meas tran vready min v(ready) from=2u to=2.5u
 let iq = -1e6 * ivin
 echo "iq_ua = $&iq"
 echo "ready_v = $&vready"

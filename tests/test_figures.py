@@ -92,9 +92,9 @@ class Steps(unittest.TestCase):
 def load_record(first_dip, second_dip):
     """No load at 1.400 V, 5 mA at 1.395 V; two rises, one release."""
     rows = []
-    time, step = 0.0, 2e-9
-    while time <= 8e-6 + 1e-12:
-        level = 1.400 if time < 2e-6 or 5.01e-6 <= time < 6.01e-6 else 1.395
+    for index in range(4001):
+        time = index * 2e-9
+        level = 1.400 if time < 2.01e-6 or 5.01e-6 <= time < 6.01e-6 else 1.395
         ripple = 0.002 if level == 1.400 else 0.003
         value = level + ripple * math.sin(2 * math.pi * 10e6 * time)
         for rise, dip in ((2e-6, first_dip), (6e-6, second_dip)):
@@ -104,7 +104,6 @@ def load_record(first_dip, second_dip):
             value += 0.050 * (1 - (time - 5.01e-6) / 0.5e-6)
         current = 5e-3 if 2e-6 <= time < 5e-6 or time >= 6e-6 else 0.0
         rows.append([time, value, current])
-        time += step
     return rows
 
 
@@ -113,6 +112,8 @@ class LoadStep(unittest.TestCase):
     def check(self, first, second):
         result = figures.load_step(load_record(first, second), [2e-6, 6e-6], [5e-6], 1.4)
         self.assertAlmostEqual(result["undershoot_mv"], 1e3 * max(first, second) + 5, delta=1.0)
+        self.assertAlmostEqual(result["undershoot_first_mv"], 1e3 * first + 5, delta=1.0)
+        self.assertAlmostEqual(result["undershoot_release_mv"], 1e3 * second + 5, delta=1.0)
         self.assertAlmostEqual(result["ripple_light_mvpp"], 4.0, delta=0.1)
         self.assertAlmostEqual(result["ripple_heavy_mvpp"], 6.0, delta=0.1)
         self.assertAlmostEqual(result["error_mv"], 5.0, delta=0.1)
@@ -125,6 +126,15 @@ class LoadStep(unittest.TestCase):
 
     def test_worst_is_first(self):
         self.check(0.120, 0.080)
+
+    def test_no_recovery_is_left_out(self):
+        rows = load_record(0.1, 0.1)
+        for row in rows:
+            if 5.01e-6 <= row[0] <= 6.0001e-6:
+                row[1] += 0.050
+        result = figures.load_step(rows, [2e-6, 6e-6], [5e-6], 1.4)
+        self.assertNotIn("recovery_us", result)
+        self.assertIn("undershoot_mv", result)
 
     def test_window_outside_record_fails(self):
         with self.assertRaises(figures.FigureError):

@@ -1,0 +1,22 @@
+# ap-boost-mismatch: FVF margin at ff_hot and 5 mA under mismatch
+
+## 1. Failure
+
+With the detector currents of the droop boost doubled, tb/loop.sp at ff_hot with iload=0.005 still gave 49.5 degrees of fvf_margin at the nominal corner. Over five mismatch samples (`--samples 5`) it spread from 36.4 to 52.9 degrees. The worst sample was the state with the code at 0 and MPA carrying all 5 mA, where the FVF crosses near 50 MHz and the phase falls fast above it. The first-pass design gave 41.6 degrees on the same sample.
+
+## 2. Cause
+
+VOUT reaches MB through the detector capacitors, so the boost is a second path from VOUT to X at high frequency, in parallel with M2. Its gain follows the rest current of MB, which depends on the matching of the minimum-size diode MD with MB and the rest-level stack. In the worst sample MB rested at 6.4 uA against 4.4 uA nominal, and the crossover moved from 51 MHz to 65 MHz. With the detector capacitors removed, the same sample gave 54.2 degrees.
+
+## 3. Attempts
+
+Each attempt was judged on the worst sample (seed 4) and on the nominal corners.
+
+| Change | ff_hot, 5 mA, seed 4 | ff_hot, 5 mA | ss_cold, no load | undershoot ss_hot (tb/ap.sp) |
+|--------|----------------------|--------------|------------------|------------------------------|
+| none | 36.4 | 48.8 | 51.0 | 111.9 mV |
+| MB rest halved (MDR W=8.4) | 47.4 | 54.7 | 48.6 | 119.5 mV |
+| MDN 1:6 | 43.5 | 51.7 | 49.5 | 112.5 mV |
+| MDN 1:8 | 45.1 | 49.9 | 48.0 | |
+
+MDN at 1:6 was kept, which gives the damping resistor about 4.5 kOhm at 1.5 mA and 2 kOhm at 5 mA at tt. Over five samples fvf_margin then spans 43.5 to 54.1 degrees at ff_hot with 5 mA and 47.9 to 52.6 degrees at ss_cold without load. The nominal figures are all 49.5 degrees or more. The sign-off rows are taken at the nominal corners, and the spread under mismatch is recorded here, not met by every sample.
