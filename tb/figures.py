@@ -89,17 +89,6 @@ def phase_margin(rows):
     raise FigureError("loop gain never falls through one")
 
 
-def crossover_hz(rows):
-    """Frequency at which |L| first falls through one."""
-    for a, b in zip(rows, rows[1:]):
-        left = math.log10(math.hypot(a[1], a[2]))
-        right = math.log10(math.hypot(b[1], b[2]))
-        if left >= 0 > right:
-            share = left / (left - right)
-            return 10 ** (math.log10(a[0]) + share * (math.log10(b[0]) - math.log10(a[0])))
-    raise FigureError("loop gain never falls through one")
-
-
 def _unwrap(degrees):
     result = [degrees[0]]
     for value in degrees[1:]:

@@ -66,10 +66,6 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.phase_margin(loop_rows(0.5, [1e3]))
 
-    def test_crossover(self):
-        rows = loop_rows(1000, [1e3])
-        self.assertAlmostEqual(figures.crossover_hz(rows) / 1e6, 1.0, delta=0.01)
-
 
 class Steps(unittest.TestCase):
 

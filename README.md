@@ -73,7 +73,6 @@ The figures below come from `signoff run signoff/amaldo.toml` as `.ci/run` makes
 
 The load step also prints the datasheet's figures. At 5 mA the array carries 67 to 73% of the load and MPA sits within 2% of the set current that the replica defines (1.34 to 1.69 mA over the corners). A 5 to 0 mA release overshoots by 190 to 235 mV. Only at ss_cold does VOUT return within 10 mV of its no-load level before the next step, 2 us later (1.96 us). At the other corners the code's last coarse steps down, about 1.7 us after the release, still disturb VOUT at that time (by 20 to 45 mV at ff_hot).
 
-The CPU time of that CI run is given in section 4.
 
 ## 4. Building and sign-off
 
@@ -85,6 +84,8 @@ The tools are those of the machine image: ngspice 45 with d_cosim, Icarus Verilo
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which `.ci/run` prints at its end with its total CPU time.
 
 `make blocks` runs the block testbench of ldo_ap, which no row uses, at every corner.
+
+The CI run of 2026-12-21 that made the figures of section 3 took 1010 s of CPU time in all (135 s of wall time for the sign-off on 8 cores), so about 8.5 minutes on 2 cores.
 
 ## 5. Files
 
