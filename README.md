@@ -73,6 +73,16 @@ The figures below come from `signoff run signoff/amaldo.toml` as `.ci/run` makes
 
 The load step also prints the datasheet's figures. At 5 mA the array carries 67 to 73% of the load and MPA sits within 2% of the set current that the replica defines (1.34 to 1.69 mA over the corners). A 5 to 0 mA release overshoots by 190 to 235 mV. Only at ss_cold does VOUT return within 10 mV of its no-load level before the next step, 2 us later (1.96 us). At the other corners the code's last coarse steps down, about 1.7 us after the release, still disturb VOUT at that time (by 20 to 45 mV at ff_hot).
 
+The project adds rows of its own on the blocks' budgets, judged in the same run and listed below.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| EA DC gain | at least 40 dB | 42.2 dB | ss_hot | met, schematic |
+| EA output above its tail node | at least 100 mV | 498 mV | ff_hot | met, schematic |
+| Comparator decision for 1 mV | at most 20 ns | 5.74 ns | ss_cold | met, schematic |
+| Comparator kickback on X | at most 1 mV | 0.32 mV | ss_hot | met, schematic |
+| Comparator offset, sigma of 20 samples | at most 5 mV | 3.83 mV | tt | met, schematic |
+| Bias lines settled after enable | at most 300 ns | 201 ns | ss_hot | met, schematic |
 
 ## 4. Building and sign-off
 
