@@ -95,7 +95,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 `make blocks` runs the block testbench of ldo_ap, which no row uses, at every corner.
 
-The CI run of 2026-12-21 that made the figures of section 3 took 1010 s of CPU time in all (135 s of wall time for the sign-off on 8 cores), so about 8.5 minutes on 2 cores.
+The CI run of 2026-12-21 that made the figures of section 3 took 982 s of CPU time in all (131 s of wall time for the sign-off on 8 cores), so about 8 minutes on 2 cores.
 
 ## 5. Files
 
