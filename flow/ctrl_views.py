@@ -2,18 +2,16 @@
 # ----------------------------------------------------------------------------
 # ctrl_views.py   SPICE views of the synthesised controller
 # ----------------------------------------------------------------------------
-"""Writes the two SPICE views of amaldo_ctrl with one port list:
-
-  cells   the Yosys netlist (JSON) on sky130_fd_sc_hd transistors
-  cosim   a d_cosim instance that runs the compiled RTL in Icarus
-
-usage: ctrl_views.py cells NETLIST.json CELLS.spice OUT.spice
-       ctrl_views.py cosim VVP OUT.spice
-"""
+"""The two SPICE views of amaldo_ctrl, with one port list: the Yosys netlist
+on sky130_fd_sc_hd transistors, and a d_cosim instance that runs the
+compiled RTL in Icarus."""
 
 import json
 import re
 import sys
+
+USAGE = ("usage: ctrl_views.py cells NETLIST.json CELLS.spice OUT.spice\n"
+         "       ctrl_views.py cosim VVP OUT.spice")
 
 COARSE = 16
 FINE   = 15
@@ -147,7 +145,7 @@ def main(arguments):
     elif arguments[:1] == ["cosim"] and len(arguments) == 3:
         text = cosim_view(arguments[1])
     else:
-        raise ViewError(__doc__.split("usage: ")[1])
+        raise ViewError(USAGE)
     with open(arguments[-1], "w") as handle:
         handle.write(text)
 
