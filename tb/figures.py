@@ -15,6 +15,9 @@ class FigureError(Exception):
     pass
 
 
+RECOVERY_BAND = 0.010   # V, around the no-load level after a release
+
+
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
@@ -209,7 +212,7 @@ def _vref():
     return float(text)
 
 
-def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=0.010):
+def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=RECOVERY_BAND):
     """Figures of a load-step record (time, vout, load current).
 
     The first rise starts from rest at no load and the first fall is the
@@ -306,8 +309,9 @@ def main(arguments):
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
         if "recovery_us" not in figures:
-            print("figures.py: no recovery_us, the output does not return within 10 mV "
-                  "of its no-load level before the next step", file=sys.stderr)
+            print(f"figures.py: no recovery_us, the output does not return within "
+                  f"{RECOVERY_BAND * 1e3:g} mV of its no-load level before the next step",
+                  file=sys.stderr)
 
     elif command == "settle" and len(rest) == 1:
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
