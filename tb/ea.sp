@@ -40,7 +40,7 @@ Rrefa   vrefs  inpa  10k
 xa      vina   0  inpa  inna  outa  nbiasa  enaa  enba  ldo_ea
 
 * Next stage: C_B and the level-shift follower with its 3 uA sink
-XCba    outa   0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCba    outa   0  sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4
 XMfola  vin    outa  vseta  0  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsnka  vseta  nbiasa 0  0  sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -62,7 +62,7 @@ Caca    acs    inna  1
 Rrefb   vrefs  inpb  10k
 xb      vinb   0  inpb  innb  outb  nbiasb  enab  enbb  ldo_ea
 
-XCbb    outb   0  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCbb    outb   0  sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4
 XMfolb  vin    outb  vsetb  0  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsnkb  vsetb  nbiasb 0  0  sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Bshiftb vfbb   0  V = v(outb) + {vref} - {work}
