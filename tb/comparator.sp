@@ -37,10 +37,17 @@ Rclk   clk_s  clk  50
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* A pfet_01v8 diode at 1.5 uA/um gives the pass-gate level at every corner
-* (about 0.67 V at ss_cold, 1.05 V at tt and 1.43 V at ff_hot).
-XMlev  lev    lev    vaux  vaux  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Ilev   lev    0      15u
+* The pass-gate level comes from the replica loop itself, so the inputs sit
+* where X and XR sit in the macro at every corner (about 0.37 V at ss_cold).
+* It runs on its own supply and bias, and a bench buffer carries its XR.
+Vrep   vrep   0      {vdd}
+Vrefr  vrefr  0      {vref}
+Venr   enr    0      {vdd}
+Vdisr  disr   0      0
+Xrbias vrep   0  vrefr  enr  disr  nbiasr  pbiasr  ldo_bias
+Xrep   vrep   0  lev  vr  eaor  nbiasr  enr  disr  ldo_replica
+Xrea   vrep   0  vrefr  vr  eaor  nbiasr  enr  disr  ldo_ea
+XCbr   eaor   0  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Elev   level  0  lev  0  1
 
 * x on inn, the FVF gate seen through its own impedance
@@ -75,10 +82,12 @@ Cw_out out    0    2f
 * is as large as the signal a 1 mV input gives, so decisions near the
 * threshold turned on the time step.
 option reltol=1e-4
-save v(vin) v(out) v(clk) v(kick) vin#branch
+save v(vin) v(out) v(clk) v(kick) v(level) vin#branch
 
 * offset: inp - inn from -20 to +20 mV and back
 op
+let level_v = v(level)
+echo "level_v = $&level_v"
 let half = 0.5 * v(vin)
 let high = 0.9 * v(vin)
 let low = 0.1 * v(vin)

@@ -6,6 +6,7 @@
 (wr_singlescale and wr_vecnames set) and prints each figure as
 "name = value". Any unreadable input raises, so the run fails."""
 
+import bisect
 import math
 import os
 import sys
@@ -16,6 +17,11 @@ class FigureError(Exception):
 
 
 RECOVERY_BAND = 0.010   # V, around the no-load level after a release
+RING_START    = 200e-9  # s, after a load edge
+RING_SPAN     = 100e-9  # s, running mean
+RING_STEP     = 0.5e-9  # s, resampling grid
+SETTLE_START  = 1e-6    # s, after a load edge
+WAKE_WINDOW   = 200e-9  # s, level before the wake-up step
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +160,69 @@ def peak_to_peak(samples):
     return max(values) - min(values)
 
 
+def resample(rows, start, stop, step, column=1):
+    """Values of one column on a uniform grid from start to stop, by interpolation."""
+    times = [row[0] for row in rows]
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    values = []
+    for index in range(count):
+        time = start + index * step
+        right = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
+        t0, t1 = times[right - 1], times[right]
+        v0, v1 = rows[right - 1][column], rows[right][column]
+        values.append(v1 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return values
+
+
+def _spans(rows, edges, delay):
+    """(edge, start, stop) from `delay` after each edge to the next edge or the end."""
+    ordered = sorted(edges)
+    end = rows[-1][0]
+    if not ordered:
+        raise FigureError("no load edges")
+    if ordered[0] < rows[0][0] or ordered[-1] >= end:
+        raise FigureError("a load edge lies outside the record")
+    stops = ordered[1:] + [end]
+    return [(edge, edge + delay, stop) for edge, stop in zip(ordered, stops)]
+
+
+def ring(rows, edges, start=RING_START, span=RING_SPAN, step=RING_STEP):
+    """Worst peak-to-peak of vout about its running mean after each load edge.
+
+    The mean is centred and `span` long, and is taken only where it lies
+    wholly between `start` after the edge and the next edge. An interval
+    too short for one span is left out."""
+    worst = None
+    half = int(round(span / 2 / step))
+    for _, first, stop in _spans(rows, edges, start):
+        if stop - first < span:
+            continue
+        values = resample(rows, first - half * step, stop, step)
+        sums = [0.0]
+        for value in values:
+            sums.append(sums[-1] + value)
+        deviations = [values[index] - (sums[index + half + 1] - sums[index - half]) / (2 * half + 1)
+                      for index in range(half, len(values) - half)]
+        swing = max(deviations) - min(deviations)
+        worst = swing if worst is None else max(worst, swing)
+    if worst is None:
+        raise FigureError("no load edge leaves time for the ring figure")
+    return worst
+
+
+def settle_error(rows, edges, vref, start=SETTLE_START):
+    """Largest |vout - vref| from `start` after each load edge to the next."""
+    worst = None
+    for _, first, stop in _spans(rows, edges, start):
+        if stop <= first:
+            continue
+        error = max(abs(value - vref) for _, value in window(rows, first, stop))
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise FigureError("no load edge leaves time for the settling figure")
+    return worst
+
+
 def settle_time(rows, start, final, tolerance, column=1):
     """Time from `start` until the column stays within `tolerance` of `final`."""
     last_outside = None
@@ -242,6 +311,8 @@ def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=RECOVE
 
     figures = {
         "undershoot_mv":         1e3 * max(dips),
+        "ring_mvpp":             1e3 * ring(rows, events),
+        "settle_mv":             1e3 * settle_error(rows, events, vref),
         "undershoot_first_mv":   1e3 * dips[0],
         "ripple_light_mvpp":     1e3 * peak_to_peak(light),
         "ripple_heavy_mvpp":     1e3 * peak_to_peak(heavy),
@@ -254,6 +325,24 @@ def load_step(rows, rises, falls, vref, settle_window=1e-6, recovery_band=RECOVE
     if recovery is not None:
         figures["recovery_us"] = 1e6 * recovery
     return figures
+
+
+def wake(rows, rise, fall, vref, level_window=WAKE_WINDOW):
+    """Figures of a load step soon after wake-up, rows (time, vout, load current).
+
+    Undershoot and overshoot are taken against the mean level over
+    `level_window` before each edge, since the output may still creep."""
+    if not rise < fall:
+        raise FigureError("the release must follow the rise")
+    before_rise = mean(window(rows, rise - level_window, rise))
+    before_fall = mean(window(rows, fall - level_window, fall))
+    return {
+        "undershoot_mv": 1e3 * (before_rise - min(v for _, v in window(rows, rise, fall))),
+        "overshoot_mv":  1e3 * (max(v for _, v in window(rows, fall, rows[-1][0])) - before_fall),
+        "ring_mvpp":     1e3 * ring(rows, [rise, fall]),
+        "settle_mv":     1e3 * settle_error(rows, [rise, fall], vref),
+        "iload_ma":      1e3 * mean(window(rows, fall - level_window, fall, column=2)),
+    }
 
 
 def enable_settle(rows, vdd, tolerance=0.02, final_window=0.5e-6):
@@ -312,6 +401,11 @@ def main(arguments):
             print(f"figures.py: no recovery_us, the output does not return within "
                   f"{RECOVERY_BAND * 1e3:g} mV of its no-load level before the next step",
                   file=sys.stderr)
+
+    elif command == "wake" and len(rest) == 3:
+        figures = wake(read_table(_in_run(rest[0]), 3), float(rest[1]), float(rest[2]), _vref())
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
 
     elif command == "settle" and len(rest) == 1:
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))

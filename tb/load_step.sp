@@ -35,24 +35,19 @@ Xload   vload 0     set   bench_load
 
 .control
 set num_threads=1
-save vout vsense#branch
-save @m.xdut.xcore.xap.xmpa.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id]
+save vout vsense#branch xdut.x xdut.xr
 tran 5n 12.3u
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.txt v(vout) i(vsense)
 
-* Pass device at 5 mA, over the microsecond before the release
-* MPR is one of MPA's hundred fingers, so 100 MPR is MPA's set current.
-meas tran load avg i(vsense) from=7u to=8u
-meas tran pass avg @m.xdut.xcore.xap.xmpa.msky130_fd_pr__pfet_01v8[id] from=7u to=8u
-meas tran replica avg @m.xdut.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id] from=7u to=8u
-let pass_ma = 1e3 * abs(pass)
-let set_ma = 1e5 * abs(replica)
-let array_share = 1 - pass_ma / (1e3 * abs(load))
-echo "pass_ma = $&pass_ma"
-echo "set_ma = $&set_ma"
-echo "array_share = $&array_share"
+* Pass gate against the replica gate at 5 mA, over the microsecond before
+* the release. The integrator dithers X about XR, so MPA then sits at its set
+* current. Both nets are ports of the core, so they keep their names when the
+* core is extracted.
+meas tran x_mean avg v(xdut.x) from=7u to=8u
+meas tran xr_mean avg v(xdut.xr) from=7u to=8u
+let x_xr_mv = 1e3 * (x_mean - xr_mean)
+echo "x_xr_mv = $&x_xr_mv"
 .endc
 .end

@@ -94,8 +94,8 @@ def load_record(first_dip, second_dip):
         ripple = 0.002 if level == 1.400 else 0.003
         value = level + ripple * math.sin(2 * math.pi * 10e6 * time)
         for rise, dip in ((2e-6, first_dip), (6e-6, second_dip)):
-            if rise <= time < rise + 200e-9:
-                value -= dip * math.sin(math.pi * (time - rise) / 200e-9)
+            if rise <= time < rise + 100e-9:
+                value -= dip * math.sin(math.pi * (time - rise) / 100e-9)
         if 5.01e-6 <= time < 5.51e-6:
             value += 0.050 * (1 - (time - 5.01e-6) / 0.5e-6)
         current = 5e-3 if 2e-6 <= time < 5e-6 or time >= 6e-6 else 0.0
@@ -116,6 +116,8 @@ class LoadStep(unittest.TestCase):
         self.assertAlmostEqual(result["iload_ma"], 5.0, delta=0.01)
         self.assertAlmostEqual(result["overshoot_mv"], 50 + 5 + 2 * math.sin(0.2 * math.pi), delta=0.2)
         self.assertAlmostEqual(result["recovery_us"], 0.01 + 0.5 * 40 / 50, delta=0.02)
+        self.assertAlmostEqual(result["ring_mvpp"], 6.0, delta=0.3)
+        self.assertAlmostEqual(result["settle_mv"], 8.0, delta=0.1)
 
     def test_worst_is_second(self):
         self.check(0.080, 0.120)
@@ -135,6 +137,139 @@ class LoadStep(unittest.TestCase):
     def test_window_outside_record_fails(self):
         with self.assertRaises(figures.FigureError):
             figures.load_step(load_record(0.1, 0.1), [0.5e-6, 6e-6], [9e-6], 1.4)
+
+
+def ripple_record(amplitudes, edges, stop, bursts=(), level=1.4):
+    """10 MHz ripple whose amplitude changes at each edge, with optional
+    (start, stop, frequency, amplitude) bursts added."""
+    rows = []
+    for index in range(int(round(stop / 1e-9)) + 1):
+        time = index * 1e-9
+        part = sum(1 for edge in edges if time >= edge)
+        value = level + amplitudes[part] * math.sin(2 * math.pi * 10e6 * time)
+        for start, end, frequency, amplitude in bursts:
+            if start <= time < end:
+                value += amplitude * math.sin(2 * math.pi * frequency * (time - start))
+        rows.append([time, value, 0.0])
+    return rows
+
+
+class Ring(unittest.TestCase):
+
+    def test_steady_ripple(self):
+        rows = ripple_record([0.002, 0.002, 0.002], [1e-6, 2e-6], 3e-6)
+        self.assertAlmostEqual(figures.ring(rows, [1e-6, 2e-6]), 0.004, delta=0.0002)
+
+    def test_worst_interval_in_either_order(self):
+        rows = ripple_record([0.0, 0.001, 0.003], [1e-6, 2e-6], 3e-6)
+        self.assertAlmostEqual(figures.ring(rows, [1e-6, 2e-6]), 0.006, delta=0.0003)
+        rows = ripple_record([0.0, 0.003, 0.001], [1e-6, 2e-6], 3e-6)
+        self.assertAlmostEqual(figures.ring(rows, [1e-6, 2e-6]), 0.006, delta=0.0003)
+
+    def test_burst_is_caught(self):
+        burst = (1.5e-6, 1.7e-6, 45e6, 0.020)
+        rows = ripple_record([0.0, 0.001, 0.001], [1e-6, 2e-6], 3e-6, bursts=[burst])
+        self.assertGreater(figures.ring(rows, [1e-6, 2e-6]), 0.035)
+
+    def test_first_200_ns_are_left_out(self):
+        dip = (1e-6, 1.15e-6, 3.3e6, -0.100)
+        rows = ripple_record([0.0, 0.001, 0.001], [1e-6, 2e-6], 3e-6, bursts=[dip])
+        self.assertAlmostEqual(figures.ring(rows, [1e-6, 2e-6]), 0.002, delta=0.0002)
+
+    def test_slow_drift_is_not_ring(self):
+        rows = ripple_record([0.0, 0.0], [1e-6], 3e-6)
+        for row in rows:
+            row[1] += 0.020 * row[0] / 3e-6
+        self.assertLess(figures.ring(rows, [1e-6]), 0.0002)
+
+    def test_edge_outside_record_fails(self):
+        rows = ripple_record([0.001, 0.001], [1e-6], 2e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.ring(rows, [1e-6, 2.5e-6])
+        with self.assertRaises(figures.FigureError):
+            figures.ring(rows, [])
+
+    def test_no_room_fails(self):
+        rows = ripple_record([0.001, 0.001], [1.95e-6], 2e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.ring(rows, [1.95e-6])
+
+
+class Settle(unittest.TestCase):
+
+    def record(self, offsets, edges, stop):
+        rows = []
+        for index in range(int(round(stop / 1e-9)) + 1):
+            time = index * 1e-9
+            part = sum(1 for edge in edges if time >= edge)
+            rows.append([time, 1.4 + offsets[part], 0.0])
+        return rows
+
+    def test_known_offset(self):
+        rows = self.record([0.0, -0.012, 0.004], [1e-6, 3e-6], 5e-6)
+        self.assertAlmostEqual(figures.settle_error(rows, [1e-6, 3e-6], 1.4), 0.012, delta=1e-6)
+        rows = self.record([0.0, 0.004, -0.012], [1e-6, 3e-6], 5e-6)
+        self.assertAlmostEqual(figures.settle_error(rows, [1e-6, 3e-6], 1.4), 0.012, delta=1e-6)
+
+    def test_first_microsecond_is_left_out(self):
+        rows = self.record([0.0, 0.003], [1e-6], 3e-6)
+        for row in rows:
+            if 1e-6 <= row[0] < 1.9e-6:
+                row[1] -= 0.080
+        self.assertAlmostEqual(figures.settle_error(rows, [1e-6], 1.4), 0.003, delta=1e-6)
+        for row in rows:
+            if 2.1e-6 <= row[0] < 2.2e-6:
+                row[1] += 0.030
+        self.assertAlmostEqual(figures.settle_error(rows, [1e-6], 1.4), 0.033, delta=1e-6)
+
+    def test_short_interval_is_skipped(self):
+        rows = self.record([0.0, 0.050, 0.002], [1e-6, 1.3e-6], 3e-6)
+        self.assertAlmostEqual(figures.settle_error(rows, [1e-6, 1.3e-6], 1.4), 0.002, delta=1e-6)
+
+    def test_no_window_fails(self):
+        rows = self.record([0.0, 0.0], [1e-6], 1.5e-6)
+        with self.assertRaises(figures.FigureError):
+            figures.settle_error(rows, [1e-6], 1.4)
+
+
+class Wake(unittest.TestCase):
+
+    def record(self, dip=0.100, overshoot=0.060):
+        rows = []
+        for index in range(5001):
+            time = index * 1e-9
+            value = 1.4 - 0.002 * (time < 2e-6)
+            if 2e-6 <= time < 2.1e-6:
+                value -= dip * math.sin(math.pi * (time - 2e-6) / 100e-9)
+            if 4e-6 <= time < 4.12e-6:
+                value += overshoot * math.sin(math.pi * (time - 4e-6) / 120e-9)
+            current = 5e-3 if 2e-6 <= time < 4.0005e-6 else 0.0
+            rows.append([time, value, current])
+        return rows
+
+    def test_known_figures(self):
+        result = figures.wake(self.record(), 2e-6, 4e-6, 1.4)
+        self.assertAlmostEqual(result["undershoot_mv"], 98.0, delta=0.5)
+        self.assertAlmostEqual(result["overshoot_mv"], 60.0, delta=0.5)
+        self.assertAlmostEqual(result["iload_ma"], 5.0, delta=0.01)
+        self.assertLess(result["ring_mvpp"], 0.5)
+        self.assertAlmostEqual(result["settle_mv"], 0.0, delta=0.01)
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(figures.FigureError):
+            figures.wake(self.record(), 4e-6, 2e-6, 1.4)
+
+    def test_cli_missing_file_fails(self):
+        result = subprocess.run([sys.executable, FIGURES, "wake", "/nonexistent/wake.txt", "2e-6", "4e-6"],
+                                capture_output=True, text=True, env={**os.environ, "SIGNOFF_VREF": "1.4"})
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+
+    def test_cli_garbled_time_fails(self):
+        path = write(self.record())
+        result = subprocess.run([sys.executable, FIGURES, "wake", path, "2u", "4e-6"],
+                                capture_output=True, text=True, env={**os.environ, "SIGNOFF_VREF": "1.4"})
+        self.assertNotEqual(result.returncode, 0)
 
 
 class Startup(unittest.TestCase):
