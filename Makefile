@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL     := build/ctrl
 RTL      := rtl/amaldo_ctrl.sv
 
-.PHONY: all ctrl sim blocks test check clean
+.PHONY: all ctrl sim blocks crossings test check clean
 
 all: ctrl
 
@@ -50,6 +50,11 @@ blocks: all
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	    signoff sim signoff/amaldo.toml ap --corner $$corner || exit 1; \
 	done
+
+# Block benches at the crossed corners, outside CI; writes doc/crossings.rst
+JOBS ?= 2
+crossings: all
+	$(PYTHON) tb/crossings.py $(JOBS)
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
