@@ -37,18 +37,20 @@ Rclk   clk_s  clk  50
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* The pass-gate level comes from the replica loop itself, so the inputs sit
-* where X and XR sit in the macro at every corner (about 0.37 V at ss_cold).
-* It runs on its own supply and bias, and a bench buffer carries its XR.
-Vrep   vrep   0      {vdd}
-Vrefr  vrefr  0      {vref}
-Venr   enr    0      {vdd}
-Vdisr  disr   0      0
-Xrbias vrep   0  vrefr  enr  disr  nbiasr  pbiasr  ldo_bias
-Xrep   vrep   0  lev  vr  eaor  nbiasr  enr  disr  ldo_replica
-Xrea   vrep   0  vrefr  vr  eaor  nbiasr  enr  disr  ldo_ea
-XCbr   eaor   0  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Elev   level  0  lev  0  1
+* The pass-gate level is the gate of one MPA finger (the shape of MPR) with
+* its drain at VOUT, carrying the replica's current VREF/RR + 3 uA through a
+* copy of RR. A bench integrator servoes the gate, so the inputs sit where X
+* and XR sit in the macro at every corner (about 0.37 V at ss_cold).
+XMlev  dlev   servo  vaux   vaux  sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vdlev  dlev   0      {vref}
+XRset  rset   0      0      sky130_fd_pr__res_high_po w=0.35 l=115.5
+Vrset  rset   0      {vref}
+Fmpr   0      servo  Vdlev  1
+Fset   servo  0      Vrset  -1
+Iibr   servo  0      3u
+Cservo servo  0      1n
+Rservo servo  0      1G
+Elev   level  0      servo  0  1
 
 * x on inn, the FVF gate seen through its own impedance
 Rx     level  x  20k
