@@ -1,0 +1,497 @@
+# ----------------------------------------------------------------------------
+# ldo_core.tcl   drawn core of the AP stage, replica and EAs
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Constants (um)
+# ----------------------------------------------------------------------------
+
+set OUT       build/layout/ldo_core.gds
+set STRAP     0.40      ;# m2 strap over a device body, at most
+set BUS       0.36      ;# m2 gate bus over the poly contacts
+set RAIL      0.36      ;# m2 rail over the bottom side of a guard ring
+set WIRE      0.40      ;# m3 and m4 signal width
+set POWER     1.00      ;# m3 and m4 supply width
+set OVERHANG  1.20      ;# m2 pin of a single finger beyond its ring
+set GAP       0.60      ;# between the rings of one row
+set SPACE     {m2 0.14 m3 0.30 m4 0.30}
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+# Every m2, m3 and m4 shape carries its net, and a shape that comes within
+# the spacing rule of another net stops the script, so a short is found here
+# rather than in LVS.
+
+snap internal
+proc u {value} { return [expr {round($value / 0.005)}] }
+proc um {units} { return [expr {$units * 0.005}] }
+
+array set SHAPES {m2 {} m3 {} m4 {}}
+
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global SHAPES SPACE
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    if {$net ne "" && [dict exists $SPACE $layer]} {
+        set s [expr {[dict get $SPACE $layer] - 0.001}]
+        lassign $box a1 b1 a2 b2
+        foreach shape $SHAPES($layer) {
+            lassign $shape other c1 d1 c2 d2
+            if {$other ne $net && $a1 < $c2 + $s && $c1 < $a2 + $s && $b1 < $d2 + $s && $d1 < $b2 + $s} {
+                error "$layer of $net at [format {%.2f %.2f %.2f %.2f} {*}$box] meets $other"
+            }
+        }
+        lappend SHAPES($layer) [list $net {*}$box]
+    }
+    box values {*}[lmap v $box {u $v}]
+    paint $layer
+}
+
+proc hwire {layer net y x1 x2 {width 0.40}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}] $net
+}
+
+proc vwire {layer net x y1 y2 {width 0.40}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}] $net
+}
+
+# Cut area at its minimum size, and the metals grown by {dx dy} beyond it,
+# which meets the larger enclosure on one pair of sides
+proc via {kind net x y} {
+    set size [dict get {v1 0.26 v2 0.28 v3 0.32} $kind]
+    set cut  [dict get {v1 via1 v2 via2 v3 via3} $kind]
+    set grow [dict get {
+        v1 {m1 {0.05 0}    m2 {0.05 0}}
+        v2 {m2 {0.05 0}    m3 {0.05 0.025}}
+        v3 {m3 {0.05 0}    m4 {0.005 0.005}}
+    } $kind]
+    set h [expr {$size / 2.0}]
+    dict for {metal d} $grow {
+        lassign $d dx dy
+        rect $metal [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}] $net
+    }
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc label_at {net layer x y} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
+# bounding box of one layer within the edit cell, in um
+proc extent {layer {area {-1e4 -1e4 1e4 1e4}}} {
+    box values {*}[lmap v $area {u $v}]
+    select clear
+    select area $layer
+    set found [lmap v [select bbox] {um $v}]
+    select clear
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Kit generators
+# ----------------------------------------------------------------------------
+
+array set CELL {}
+
+proc generate {model params} {
+    global CELL
+    set key "$model $params"
+    if {![info exists CELL($key)]} {
+        set name ldo_core_d[array size CELL]
+        cellname create $name
+        pushstack $name
+        sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
+        popstack
+        set CELL($key) $name
+    }
+    return $CELL($key)
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [u $x] [u $y]
+}
+
+# ----------------------------------------------------------------------------
+# Transistor
+# ----------------------------------------------------------------------------
+# gates holds the net of every finger and strips the net of every diffusion
+# strip, from the left. A finger whose gate and both strips share a net is a
+# dummy. The guard ring is the body, and (x, y) its lower left corner. Gate
+# buses, straps and the rail are m2 pins DEV(name,net) = {{y x1 x2} ...}.
+
+array set DEV {}
+
+proc mos {name model w l gates strips body x y} {
+    global DEV STRAP BUS RAIL OVERHANG
+    set nf [llength $gates]
+    set dummy {}
+    set inputs {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set g [lindex $gates $j]
+        set is [expr {$g eq [lindex $strips $j] && $g eq [lindex $strips $j+1]}]
+        lappend dummy $is
+        if {!$is && $g ni $inputs} { lappend inputs $g }
+    }
+    set botc [expr {[llength $inputs] > 1}]
+    set cell [generate $model [list w $w l $l nf $nf guard 1 topc 1 botc $botc \
+        min_allc 0 min_effl 0.25 viagb 100]]
+
+    # strips of the body go down to the ring, unless bottom contacts are in the way
+    set straps {}
+    foreach net $strips {
+        if {($net ne $body || $botc) && $net ni $straps} { lappend straps $net }
+    }
+    set split [expr {$nf == 1 && [llength $straps] == 2 && $w < 0.9}]
+
+    # geometry in the cell's own frame, moved so that the ring starts at (x, y)
+    set p [string index $model 14]
+    pushstack $cell
+    set sd   [extent ${p}diffc]
+    set ring [extent [expr {$p eq "p" ? "nsubdiffcont" : "psubdiffcont"}]]
+    set top  [extent polycont [list -1e4 [lindex $sd 3] 1e4 1e4]]
+    set bot  [expr {$botc ? [extent polycont [list -1e4 -1e4 1e4 [lindex $sd 1]]] : {}}]
+    popstack
+    set left [expr {$split && [lindex $strips 0] ne $body ? $OVERHANG : 0}]
+    set ox [expr {$x + $left - [lindex $ring 0] + 0.03}]
+    set oy [expr {$y - [lindex $ring 1] + 0.03}]
+    place $cell $ox $oy
+    lassign $sd sx1 sy1 sx2 sy2
+    set pitch [expr {($sx2 - $sx1 - 0.17) / $nf}]
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$ox + $sx1 + 0.085 + $i * $pitch}] }
+    set rx1 [expr {$ox + [lindex $ring 0] - 0.03}]
+    set rx2 [expr {$ox + [lindex $ring 2] + 0.03}]
+    set ry1 [expr {$oy + [lindex $ring 1] - 0.03}]
+    set ry2 [expr {$oy + [lindex $ring 3] + 0.03}]
+    set cy1 [expr {$oy + $sy1}]
+    set cy2 [expr {$oy + $sy2}]
+    set DEV($name,strips) $xs
+
+    # dummies, tied through their outer strip
+    set ty [expr {$oy + ([lindex $top 1] + [lindex $top 3]) / 2.0}]
+    for {set j 0} {$j < $nf} {incr j} {
+        if {![lindex $dummy $j]} continue
+        set xo [lindex $xs [expr {$j == 0 ? 0 : $j + 1}]]
+        set xc [expr {([lindex $xs $j] + [lindex $xs $j+1]) / 2.0}]
+        rect m1 [expr {$xo - 0.115}] [expr {$cy2 - 0.3}] [expr {$xo + 0.115}] [expr {$ty + 0.115}]
+        rect m1 $xo [expr {$ty - 0.115}] $xc [expr {$ty + 0.115}]
+    }
+
+    # gate buses, top and bottom
+    set rows [list $ty]
+    if {$botc} { lappend rows [expr {$oy + ([lindex $bot 1] + [lindex $bot 3]) / 2.0}] }
+    foreach net $inputs gy $rows {
+        for {set j 0} {$j < $nf} {incr j} {
+            if {[lindex $gates $j] eq $net && ![lindex $dummy $j]} {
+                via v1 $net [expr {([lindex $xs $j] + [lindex $xs $j+1]) / 2.0}] $gy
+            }
+        }
+        hwire m2 $net $gy $rx1 $rx2 $BUS
+        lappend DEV($name,$net) [list $gy $rx1 $rx2]
+    }
+
+    # body strips
+    set taps {}
+    foreach net $strips xv $xs {
+        if {$net eq $body && !$botc} {
+            rect m1 [expr {$xv - 0.115}] [expr {$ry1 + 0.1}] [expr {$xv + 0.115}] [expr {$cy1 + 0.05}]
+            lappend taps $xv
+        }
+    }
+
+    # straps, stacked over the body, or a single narrow finger sending its
+    # two nets out to opposite sides
+    set k [llength $straps]
+    set room [expr {$cy2 - $cy1 - 0.1}]
+    if {$k == 1 || $split} {
+        set height [expr {min($STRAP, $room)}]
+        set ys [lrepeat $k [expr {($cy1 + $cy2) / 2.0}]]
+    } elseif {$k > 1} {
+        set height [expr {min($STRAP, ($room - ($k - 1) * 0.16) / $k)}]
+        if {$height < 0.28} { error "$name: no room for $k straps" }
+        set step [expr {($room - $height) / ($k - 1)}]
+        set ys {}
+        for {set n 0} {$n < $k} {incr n} { lappend ys [expr {$cy2 - 0.05 - $height / 2.0 - $n * $step}] }
+    }
+    foreach net $straps sy [lrange $ys 0 $k-1] {
+        set x1 $rx1
+        set x2 $rx2
+        if {$split && [lindex $strips 0] eq $net} {
+            set x1 [expr {$rx1 - $OVERHANG}]
+            set x2 [lindex $xs 0]
+        } elseif {$split} {
+            set x1 [lindex $xs 1]
+            set x2 [expr {$rx2 + $OVERHANG}]
+        }
+        foreach n $strips xv $xs { if {$n eq $net} { via v1 $net $xv $sy } }
+        hwire m2 $net $sy $x1 $x2 $height
+        lappend DEV($name,$net) [list $sy $x1 $x2]
+    }
+
+    # rail over the bottom side of the ring
+    set yr [expr {$ry1 + 0.115}]
+    if {$taps eq {}} {
+        for {set xv [expr {$rx1 + 0.4}]} {$xv < $rx2 - 0.3} {set xv [expr {$xv + 1.0}]} { lappend taps $xv }
+    }
+    foreach xv $taps { via v1 $body $xv $yr }
+    hwire m2 $body $yr $rx1 $rx2 $RAIL
+    lappend DEV($name,$body) [list $yr $rx1 $rx2]
+
+    set right [expr {$split && [lindex $strips end] ne $body ? $OVERHANG : 0}]
+    set DEV($name,box) [list [expr {$rx1 - $left}] $ry1 [expr {$rx2 + $right}] $ry2]
+    return $DEV($name,box)
+}
+
+# ----------------------------------------------------------------------------
+# Capacitor
+# ----------------------------------------------------------------------------
+# The top plate is m4 and the bottom plate m3. The kit generator also brings
+# the bottom plate up to an m4 strip at its right side, or its left once
+# mirrored, so nothing else of m4 may cross that side.
+
+proc mim {name w l top bottom x y {mirror 0}} {
+    global DEV
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+    pushstack $cell
+    set plate [extent mimcapcontact]
+    set outer [extent m3]
+    popstack
+    set x0 [expr {$mirror ? $x + [lindex $outer 2] : $x - [lindex $outer 0]}]
+    set y0 [expr {$y - [lindex $outer 1]}]
+    place $cell $x0 $y0 [expr {$mirror ? "h" : 0}]
+    set sign [expr {$mirror ? -1 : 1}]
+    lassign [lsort -real [list [expr {$x0 + $sign * [lindex $plate 0]}] [expr {$x0 + $sign * [lindex $plate 2]}]]] px1 px2
+    lassign [lsort -real [list [expr {$x0 + $sign * [lindex $outer 0]}] [expr {$x0 + $sign * [lindex $outer 2]}]]] ox1 ox2
+    set py1 [expr {$y0 + [lindex $plate 1]}]
+    set py2 [expr {$y0 + [lindex $plate 3]}]
+    set oy1 [expr {$y0 + [lindex $outer 1]}]
+    set oy2 [expr {$y0 + [lindex $outer 3]}]
+    global SHAPES
+    lappend SHAPES(m3) [list $bottom $ox1 $oy1 $ox2 $oy2]
+    lappend SHAPES(m4) [list $top $px1 $py1 $px2 $py2]
+    if {$mirror} {
+        lappend SHAPES(m4) [list $bottom $ox1 $oy1 [expr {$ox1 + 0.5}] $oy2]
+    } else {
+        lappend SHAPES(m4) [list $bottom [expr {$ox2 - 0.5}] $oy1 $ox2 $oy2]
+    }
+    set DEV($name,plate) [list $px1 $py1 $px2 $py2]
+    set DEV($name,box) [list $ox1 $oy1 $ox2 $oy2]
+    return $DEV($name,box)
+}
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+# pin: the m2 rows of a net on a device that reach x. riser: an m3 line at x
+# through those rows. tap: a pin carried on m2 to x, where a spine of the net
+# runs, which spine draws once every tap and link is known. link: an m4 line
+# that joins spines at y.
+
+proc pin {name net x} {
+    global DEV
+    if {![info exists DEV($name,$net)]} { error "$name has no pin $net" }
+    set ys {}
+    foreach one $DEV($name,$net) {
+        lassign $one py px1 px2
+        if {$x >= $px1 + 0.2 && $x <= $px2 - 0.2} { lappend ys $py }
+    }
+    if {$ys eq {}} { error "$name: pin $net does not reach x = $x" }
+    return $ys
+}
+
+proc riser {net x names {ends {}} {width 0.40}} {
+    set ys $ends
+    foreach name $names {
+        foreach py [pin $name $net $x] {
+            via v2 $net $x $py
+            lappend ys $py
+        }
+    }
+    vwire m3 $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $width
+}
+
+array set SPINE {}
+
+proc tap {name net x} {
+    global DEV SPINE
+    lassign [lindex $DEV($name,$net) 0] py px1 px2
+    if {$x < $px1} { hwire m2 $net $py $x $px1 0.30 } elseif {$x > $px2} { hwire m2 $net $py $px2 $x 0.30 }
+    via v2 $net $x $py
+    lappend SPINE($net,$x) $py
+}
+
+proc link {net y xs {x1 {}} {x2 {}}} {
+    global SPINE WIRE
+    foreach x $xs {
+        via v3 $net $x $y
+        lappend SPINE($net,$x) $y
+    }
+    set ends [concat $xs $x1 $x2]
+    hwire m4 $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $WIRE
+}
+
+proc spines {} {
+    global SPINE WIRE POWER
+    foreach key [lsort [array names SPINE]] {
+        lassign [split $key ,] net x
+        set width [expr {$net in {vin vss} ? $POWER : $WIRE}]
+        vwire m3 $net $x [tcl::mathfunc::min {*}$SPINE($key)] [tcl::mathfunc::max {*}$SPINE($key)] $width
+    }
+}
+
+proc strip {name i} {
+    global DEV
+    return [lindex $DEV($name,strips) $i]
+}
+
+# ----------------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------------
+# Input pair AABBBBAA and mirror DDLLLLDD with a dummy at each end, on one
+# finger pitch, so the drains of the two rows line up under the risers.
+
+proc ea {tag x y inp inn out} {
+    set mirror ${tag}_mirror
+    set tail   ${tag}_tail
+    set pair_gates  [list $tail $inp $inp $inn $inn $inn $inn $inp $inp $tail]
+    set pair_strips [list $tail $tail $mirror $tail $out $tail $out $tail $mirror $tail $tail]
+    set load_gates  [list vin {*}[lrepeat 8 $mirror] vin]
+    set load_strips [list vin vin $mirror vin $out vin $out vin $mirror vin vin]
+
+    set box [mos ${tag}_pair sky130_fd_pr__nfet_01v8 4 4 $pair_gates $pair_strips vss $x [expr {$y + 5.5}]]
+    mos ${tag}_load sky130_fd_pr__pfet_01v8_lvt 6 4 $load_gates $load_strips vin $x [expr {[lindex $box 3] + 1.0}]
+    set s2 [strip ${tag}_pair 2]
+    set s4 [strip ${tag}_pair 4]
+    set s5 [strip ${tag}_pair 5]
+    set s6 [strip ${tag}_pair 6]
+    set s8 [strip ${tag}_pair 8]
+    set low [mos ${tag}_tail sky130_fd_pr__nfet_01v8 2.75 1 [list nbias nbias nbias nbias] [list vss $tail vss $tail vss] vss [expr {$s5 - 4.6}] $y]
+    mos ${tag}_offo sky130_fd_pr__nfet_01v8 1 0.15 [list enb] [list $out vss] vss [expr {$s6 - 1.6}] $y
+    mos ${tag}_offm sky130_fd_pr__pfet_01v8 1 0.15 [list ena] [list $mirror vin] vin [expr {$s8 - 1.6}] $y
+    if {[lindex $low 3] > [lindex $box 1] - 0.9} { error "$tag: tail row runs into the pair" }
+
+    # drains of the pair to the mirror, both halves
+    riser $mirror [expr {$s2 + 1.0}] [list ${tag}_pair ${tag}_load]
+    riser $mirror [expr {$s8 - 1.0}] [list ${tag}_pair ${tag}_load ${tag}_offm]
+    riser $out    [expr {$s4 + 1.0}] [list ${tag}_pair ${tag}_load]
+    riser $out    [expr {$s6 - 1.0}] [list ${tag}_pair ${tag}_load ${tag}_offo]
+    riser $tail   [expr {$s5 + 1.0}] [list ${tag}_pair ${tag}_tail]
+
+    # supplies of the bottom row
+    riser vss [expr {$s5 - 1.0}] [list ${tag}_tail ${tag}_pair]
+    riser vss [expr {$s6 - 0.3}] [list ${tag}_offo ${tag}_pair]
+    riser vin [expr {$s8 - 0.3}] [list ${tag}_offm ${tag}_load]
+
+    # controls, down to the buses under the amplifiers
+    tap ${tag}_tail nbias [expr {$s5 - 2.2}]
+    tap ${tag}_offo enb   [expr {$s6 + 0.9}]
+    tap ${tag}_offm ena   [expr {$s8 + 0.9}]
+    return [list $s5 $s6 $s8]
+}
+
+# m4 from (x, y) up or down into the top plate of a capacitor
+proc plate {name net x y} {
+    global DEV WIRE
+    lassign $DEV($name,plate) px1 py1 px2 py2
+    via v3 $net $x $y
+    set end [expr {$y < $py1 ? $py1 + 0.5 : $py2 - 0.5}]
+    vwire m4 $net $x $y $end $WIRE
+}
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+load ldo_core
+
+# ----------------------------------------------------------------------------
+# Error amplifiers and C_B
+# ----------------------------------------------------------------------------
+
+set EA_PITCH 52.0
+set CAP_GAP  2.0
+set CAP_Y    22.0
+set BUS_Y    -1.0      ;# first m4 bus line under the amplifiers, then 0.8 um apart
+
+set main [ea ea  0         0 vref vout eao]
+set rep  [ea ear $EA_PITCH 0 vref vr   eaor]
+lassign $DEV(ea_pair,box) - - ea_right
+lassign $DEV(ear_pair,box) ear_left - ear_right
+
+# C_B, four units on EAO and one on EAOR, mirrored on the left so that the
+# top plates face each other
+set cb 22.5
+set cbr 22
+set box [mim cb1 $cb $cb eao vss 0 $CAP_Y 1]
+set x2 [expr {[lindex $box 2] + $CAP_GAP}]
+set box [mim cb2 $cb $cb eao vss $x2 $CAP_Y]
+set y2 [expr {[lindex $box 3] + $CAP_GAP}]
+mim cb3 $cb $cb eao vss 0 $y2 1
+mim cb4 $cb $cb eao vss $x2 $y2
+mim cbr $cbr $cbr eaor vss $EA_PITCH $CAP_Y
+
+# C_B top plates to the EA outputs
+set top [expr {$CAP_Y - 1.5}]
+set xo [expr {[strip ea_pair 4] + 1.0}]
+riser eao $xo ea_pair $top
+plate cb1 eao $xo $top
+set xo [expr {[strip ear_pair 4] + 1.0}]
+riser eaor $xo ear_pair $top
+plate cbr eaor $xo $top
+lassign $DEV(cb1,plate) - - p1x2 p1y2
+lassign $DEV(cb2,plate) p2x1
+lassign $DEV(cb3,plate) - p3y1
+hwire m4 eao [expr {$CAP_Y + 10}] [expr {$p1x2 - 0.5}] [expr {$p2x1 + 0.5}] $WIRE
+hwire m4 eao [expr {$y2 + 10}] [expr {$p1x2 - 0.5}] [expr {$p2x1 + 0.5}] $WIRE
+vwire m4 eao [expr {$p1x2 - 2}] [expr {$p1y2 - 0.5}] [expr {$p3y1 + 0.5}] $WIRE
+vwire m4 eao [expr {$p2x1 + 2}] [expr {$p1y2 - 0.5}] [expr {$p3y1 + 0.5}] $WIRE
+
+# C_B bottom plates to the supply of the pair
+foreach name {cb1 cb2 cbr} {
+    lassign $DEV($name,box) bx1 by1 bx2
+    set xv [expr {($bx1 + $bx2) / 2.0 - 6}]
+    riser vss $xv [list [string map {cb1 ea_pair cb2 ea_pair cbr ear_pair} $name]] [expr {$by1 + 1.0}] $POWER
+}
+foreach {lower upper} {cb1 cb3 cb2 cb4} {
+    lassign $DEV($lower,box) bx1 - bx2 by2
+    lassign $DEV($upper,box) - by1
+    vwire m3 vss [expr {($bx1 + $bx2) / 2.0}] [expr {$by2 - 0.5}] [expr {$by1 + 0.5}] $POWER
+}
+
+# amplifier supplies and VREF joined across the gap
+foreach {net name} {vss pair vin load vref pair} {
+    lassign [lindex $DEV(ea_$name,$net) 0] yv
+    hwire m2 $net $yv $ea_right $ear_left [expr {$net eq "vref" ? $BUS : $RAIL}]
+}
+
+# inputs and outputs to the buses
+tap ea_pair eao   [expr {$ea_right + 0.8}]
+tap ear_pair vr   [expr {$ear_left - 0.8}]
+tap ea_pair vout  [expr {$ea_right + 1.8}]
+tap ear_pair eaor [expr {$ear_right + 0.8}]
+set bus [dict create]
+foreach net {nbias ena enb vout vr eao eaor} {
+    dict set bus $net [expr {$BUS_Y - 0.8 * [dict size $bus]}]
+}
+# development ends
+dict for {net yb} $bus {
+    set xs [lsort -unique -real [lmap key [array names SPINE $net,*] {lindex [split $key ,] 1}]]
+    link $net $yb $xs {} 110
+    label_at $net m4 110 $yb
+}
+label_at vref m2 48 [lindex [lindex $DEV(ea_pair,vref) 0] 0]
+label_at vss m2 48 [lindex [lindex $DEV(ea_pair,vss) 0] 0]
+label_at vin m2 48 [lindex [lindex $DEV(ea_load,vin) 0] 0]
+
+spines
+if {[info exists env(LAYOUT_DEBUG)]} {
+    foreach key [lsort [array names DEV *,box]] { puts "BOX $key [lmap v $DEV($key) {format %.2f $v}]" }
+}
+select top cell
+file mkdir [file dirname $OUT]
+gds write $OUT
+quit -noprompt
