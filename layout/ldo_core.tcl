@@ -7,6 +7,7 @@
 # ----------------------------------------------------------------------------
 
 set OUT       build/layout/ldo_core.gds
+set MPA_FINGERS 100     ;# 2 um fingers of the pass device, a multiple of four
 set STRAP     0.40      ;# m2 strap over a device body, at most
 set BUS       0.36      ;# m2 gate bus over the poly contacts
 set RAIL      0.36      ;# m2 rail over the bottom side of a guard ring
@@ -50,6 +51,12 @@ proc rect {layer x1 y1 x2 y2 {net ""}} {
 proc hwire {layer net y x1 x2 {width 0.40}} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}] $net
+}
+
+# the same without the ends grown, for rows that stop at a guard ring
+proc hbar {layer net y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] $net
 }
 
 proc vwire {layer net x y1 y2 {width 0.40}} {
@@ -190,8 +197,8 @@ proc mos {name model w l gates strips body x y} {
                 via v1 $net [expr {([lindex $xs $j] + [lindex $xs $j+1]) / 2.0}] $gy
             }
         }
-        hwire m2 $net $gy $rx1 $rx2 $BUS
-        lappend DEV($name,$net) [list $gy $rx1 $rx2]
+        hbar m2 $net $gy $rx1 $rx2 $BUS
+        lappend DEV($name,$net) [list $gy $rx1 $rx2 $BUS]
     }
 
     # body strips
@@ -218,18 +225,21 @@ proc mos {name model w l gates strips body x y} {
         for {set n 0} {$n < $k} {incr n} { lappend ys [expr {$cy2 - 0.05 - $height / 2.0 - $n * $step}] }
     }
     foreach net $straps sy [lrange $ys 0 $k-1] {
-        set x1 $rx1
-        set x2 $rx2
-        if {$split && [lindex $strips 0] eq $net} {
-            set x1 [expr {$rx1 - $OVERHANG}]
-            set x2 [lindex $xs 0]
-        } elseif {$split} {
-            set x1 [lindex $xs 1]
-            set x2 [expr {$rx2 + $OVERHANG}]
+        if {$split} {
+            # m1 out over the side of the ring, which is only li there
+            set xv [lindex $xs [expr {[lindex $strips 0] eq $net ? 0 : 1}]]
+            set x1 [expr {$xv < ($rx1 + $rx2) / 2.0 ? $rx1 - $OVERHANG : $rx2 + 0.2}]
+            set x2 [expr {$x1 + $OVERHANG - 0.2}]
+            set xe [expr {$xv < ($rx1 + $rx2) / 2.0 ? $x1 + 0.2 : $x2 - 0.2}]
+            rect m1 $xv [expr {$sy - 0.115}] $xe [expr {$sy + 0.115}]
+            via v1 $net $xe $sy
+        } else {
+            set x1 $rx1
+            set x2 $rx2
+            foreach n $strips xv $xs { if {$n eq $net} { via v1 $net $xv $sy } }
         }
-        foreach n $strips xv $xs { if {$n eq $net} { via v1 $net $xv $sy } }
-        hwire m2 $net $sy $x1 $x2 $height
-        lappend DEV($name,$net) [list $sy $x1 $x2]
+        hbar m2 $net $sy $x1 $x2 $height
+        lappend DEV($name,$net) [list $sy $x1 $x2 $height [expr {$split && $x2 < $rx1}]]
     }
 
     # rail over the bottom side of the ring
@@ -238,11 +248,72 @@ proc mos {name model w l gates strips body x y} {
         for {set xv [expr {$rx1 + 0.4}]} {$xv < $rx2 - 0.3} {set xv [expr {$xv + 1.0}]} { lappend taps $xv }
     }
     foreach xv $taps { via v1 $body $xv $yr }
-    hwire m2 $body $yr $rx1 $rx2 $RAIL
-    lappend DEV($name,$body) [list $yr $rx1 $rx2]
+    hbar m2 $body $yr $rx1 $rx2 $RAIL
+    lappend DEV($name,$body) [list $yr $rx1 $rx2 $RAIL]
 
     set right [expr {$split && [lindex $strips end] ne $body ? $OVERHANG : 0}]
     set DEV($name,box) [list [expr {$rx1 - $left}] $ry1 [expr {$rx2 + $right}] $ry2]
+    set DEV($name,nets) [lsort -unique [concat $inputs $straps $body]]
+    set DEV($name,well) [expr {$p eq "p" ? $body : "psub"}]
+    return $DEV($name,box)
+}
+
+# a transistor of nf equal fingers, sources outermost
+proc fet {name type w l nf gate d s body x y} {
+    set model sky130_fd_pr__[dict get {n nfet_01v8 p pfet_01v8 plvt pfet_01v8_lvt} $type]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? $d : $s}] }
+    return [mos $name $model $w $l [lrepeat $nf $gate] $strips $body $x $y]
+}
+
+# ----------------------------------------------------------------------------
+# Resistor
+# ----------------------------------------------------------------------------
+# n equal segments of res_high_po joined in series by m1 at alternate ends,
+# n odd, so that end a is the bottom of the first segment and end b the top
+# of the last. The guard ring is vss.
+
+proc res {name w l n a b x y} {
+    global DEV RAIL
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set cell [generate $model [list l [format %.3f [expr {double($l) / $n}]] nx $n guard 1 viagb 100]]
+    pushstack $cell
+    set heads [extent xpolycontact]
+    set upper [extent xpolycontact {-1e4 0 1e4 1e4}]
+    set lower [extent xpolycontact {-1e4 -1e4 1e4 0}]
+    set ring  [extent psubdiffcont]
+    popstack
+    set ox [expr {$x - [lindex $ring 0] + 0.03}]
+    set oy [expr {$y - [lindex $ring 1] + 0.03}]
+    place $cell $ox $oy
+    set pitch [expr {$n > 1 ? ([lindex $heads 2] - [lindex $heads 0] - $w) / ($n - 1) : 0}]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} { lappend xs [expr {$ox + [lindex $heads 0] + $w / 2.0 + $i * $pitch}] }
+    set yt [expr {$oy + ([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
+    set yb [expr {$oy + ([lindex $lower 1] + [lindex $lower 3]) / 2.0}]
+    set rx1 [expr {$ox + [lindex $ring 0] - 0.03}]
+    set rx2 [expr {$ox + [lindex $ring 2] + 0.03}]
+    set ry1 [expr {$oy + [lindex $ring 1] - 0.03}]
+    set ry2 [expr {$oy + [lindex $ring 3] + 0.03}]
+    set half [expr {min($w, 0.35) / 2.0 - 0.05}]
+
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set yj [expr {$i % 2 ? $yb : $yt}]
+        rect m1 [expr {[lindex $xs $i] - $half}] [expr {$yj - 0.2}] [expr {[lindex $xs $i+1] + $half}] [expr {$yj + 0.2}]
+    }
+    foreach net [list $a $b] xv [list [lindex $xs 0] [lindex $xs end]] yv [list $yb $yt] {
+        via v1 $net $xv $yv
+        hbar m2 $net $yv $rx1 $rx2 $RAIL
+        lappend DEV($name,$net) [list $yv $rx1 $rx2 $RAIL]
+    }
+
+    set yr [expr {$ry1 + 0.115}]
+    for {set xv [expr {$rx1 + 0.4}]} {$xv < $rx2 - 0.3} {set xv [expr {$xv + 1.0}]} { via v1 vss $xv $yr }
+    hbar m2 vss $yr $rx1 $rx2 $RAIL
+    lappend DEV($name,vss) [list $yr $rx1 $rx2 $RAIL]
+    set DEV($name,box) [list $rx1 $ry1 $rx2 $ry2]
+    set DEV($name,nets) [lsort -unique [list $a $b vss]]
+    set DEV($name,well) psub
     return $DEV($name,box)
 }
 
@@ -279,6 +350,7 @@ proc mim {name w l top bottom x y {mirror 0}} {
         lappend SHAPES(m4) [list $bottom [expr {$ox2 - 0.5}] $oy1 $ox2 $oy2]
     }
     set DEV($name,plate) [list $px1 $py1 $px2 $py2]
+    set DEV($name,strip) [list [expr {$mirror ? $ox1 + 0.25 : $ox2 - 0.25}] [expr {$oy1 + 0.5}]]
     set DEV($name,box) [list $ox1 $oy1 $ox2 $oy2]
     return $DEV($name,box)
 }
@@ -315,23 +387,42 @@ proc riser {net x names {ends {}} {width 0.40}} {
 }
 
 array set SPINE {}
+array set RISER {}
 
-proc tap {name net x} {
+proc tap {name net x {row 0}} {
     global DEV SPINE
-    lassign [lindex $DEV($name,$net) 0] py px1 px2
-    if {$x < $px1} { hwire m2 $net $py $x $px1 0.30 } elseif {$x > $px2} { hwire m2 $net $py $px2 $x 0.30 }
+    lassign [lindex $DEV($name,$net) $row] py px1 px2 h
+    set width [expr {min(0.30, $h)}]
+    if {$x < $px1} { hwire m2 $net $py $x $px1 $width } elseif {$x > $px2} { hwire m2 $net $py $px2 $x $width }
     via v2 $net $x $py
     lappend SPINE($net,$x) $py
 }
 
 proc link {net y xs {x1 {}} {x2 {}}} {
-    global SPINE WIRE
+    global SPINE WIRE POWER
     foreach x $xs {
         via v3 $net $x $y
         lappend SPINE($net,$x) $y
     }
     set ends [concat $xs $x1 $x2]
-    hwire m4 $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $WIRE
+    set width [expr {$net in {vin vss} ? $POWER : $WIRE}]
+    hwire m4 $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $width
+}
+
+# the free m4 track nearest to y for a link from x1 to x2
+proc track {net x1 x2 y {top 1e9}} {
+    global SHAPES
+    set m [expr {($net in {vin vss} ? 0.5 : 0.2) + 0.31}]
+    for {set n 0} {$n < 400} {incr n} {
+        set t [expr {$y + ($n % 2 ? -1 : 1) * ($n + 1) / 2 * 0.1}]
+        set free [expr {$t <= $top}]
+        foreach shape $SHAPES(m4) {
+            lassign $shape - c1 d1 c2 d2
+            if {$x1 - $m < $c2 && $c1 < $x2 + $m && $t - $m < $d2 && $d1 < $t + $m} { set free 0; break }
+        }
+        if {$free} { return $t }
+    }
+    error "no m4 track near $y"
 }
 
 proc spines {} {
@@ -339,8 +430,79 @@ proc spines {} {
     foreach key [lsort [array names SPINE]] {
         lassign [split $key ,] net x
         set width [expr {$net in {vin vss} ? $POWER : $WIRE}]
-        vwire m3 $net $x [tcl::mathfunc::min {*}$SPINE($key)] [tcl::mathfunc::max {*}$SPINE($key)] $width
+        set y1 [tcl::mathfunc::min {*}$SPINE($key)]
+        set y2 [expr {max([tcl::mathfunc::max {*}$SPINE($key)], $y1 + 0.4)}]
+        vwire m3 $net $x $y1 $y2 $width
     }
+}
+
+# ----------------------------------------------------------------------------
+# Columns
+# ----------------------------------------------------------------------------
+# Devices are stacked upwards on one left edge, and every pin is carried
+# right on m2 to the spine of its net in a band beside the column. A pin
+# that faces left gets a riser of its own instead, for a link to join.
+
+proc well {spec} {
+    switch [lindex $spec 0] {
+        fet     { return [expr {[lindex $spec 2] eq "n" ? "psub" : [lindex $spec 9]}] }
+        res     { return psub }
+        default { return vin }
+    }
+}
+
+proc column {x y specs} {
+    global DEV
+    set names {}
+    set right $x
+    set last {}
+    foreach spec $specs {
+        if {$last ne {}} {
+            set a [well $last]
+            set b [well $spec]
+            set y [expr {$y + ($a eq "psub" && $b eq "psub" ? 0.6 : $a eq $b ? 0.3 : 2.0)}]
+        }
+        set box [{*}$spec $x $y]
+        set y [lindex $box 3]
+        set right [expr {max($right, [lindex $box 2])}]
+        set name [lindex $spec 1]
+        lappend names {*}[expr {[info exists DEV($name,parts)] ? $DEV($name,parts) : $name}]
+        set last $spec
+    }
+    return [list $right $y $names]
+}
+
+proc band {names x} {
+    global DEV BAND
+    set nets {}
+    foreach name $names { foreach net $DEV($name,nets) { if {$net ni $nets} { lappend nets $net } } }
+    set nets [concat [lsearch -all -inline -regexp $nets {^(vss|vin)$}] [lsearch -all -inline -not -regexp $nets {^(vss|vin)$}]]
+    set at $x
+    foreach net $nets {
+        set half [expr {$net in {vss vin} ? 0.5 : 0.2}]
+        set at [expr {$at + $half}]
+        set BAND($net,$x) $at
+        set at [expr {$at + $half + 0.4}]
+    }
+    lappend BAND(all) [list $x $at]
+    foreach name $names {
+        foreach net $DEV($name,nets) {
+            set n 0
+            foreach row $DEV($name,$net) {
+                lassign $row py px1 px2 - left
+                if {$left eq "1"} {
+                    set xp [expr {($px1 + $px2) / 2.0}]
+                    via v2 $net $xp $py
+                    lappend ::SPINE($net,$xp) $py
+                    set ::RISER($net,$xp) 1
+                } else {
+                    tap $name $net $BAND($net,$x) $n
+                }
+                incr n
+            }
+        }
+    }
+    return $at
 }
 
 proc strip {name i} {
@@ -391,6 +553,64 @@ proc ea {tag x y inp inn out} {
     tap ${tag}_offo enb   [expr {$s6 + 0.9}]
     tap ${tag}_offm ena   [expr {$s8 + 0.9}]
     return [list $s5 $s6 $s8]
+}
+
+# ----------------------------------------------------------------------------
+# Pass device
+# ----------------------------------------------------------------------------
+# MPA in two rows of 2 um fingers, with a dummy at each end of each row. The
+# upper row is split around MPR, which sits between a dummy on VIN and one on
+# VR. The lower row and the right part of the upper row are tapped to the
+# band; the left part joins the lower row through risers, and MPR rises to
+# links above.
+
+proc pass {name x y} {
+    global DEV MPA_FINGERS
+    set p sky130_fd_pr__pfet_01v8
+    set half  [expr {$MPA_FINGERS / 2}]
+    set left  [expr {2 * ($half / 4)}]
+    set right [expr {$half - $left}]
+    if {$half % 2 || $right % 2} { error "MPA needs a multiple of four fingers" }
+    set run {}
+    for {set i 0} {$i <= $half} {incr i} { lappend run [expr {$i % 2 ? "vout" : "vin"}] }
+
+    set a [mos ${name}_a $p 2 0.25 [list vin {*}[lrepeat $half x] vin] [list vin {*}$run vin] vin $x $y]
+    set yb [expr {[lindex $a 3] + 0.3}]
+    set b1 [mos ${name}_b1 $p 2 0.25 [list vin {*}[lrepeat $left x]] [list vin {*}[lrange $run 0 $left]] vin $x $yb]
+    set r  [mos ${name}_r  $p 2 0.25 {vin xr vr} {vin vin vr vr} vin [expr {[lindex $b1 2] + 0.3}] $yb]
+    set b2 [mos ${name}_b2 $p 2 0.25 [list {*}[lrepeat $right x] vin] [list {*}[lrange $run 0 $right] vin] vin [expr {[lindex $r 2] + 0.3}] $yb]
+
+    # left part of the upper row down to the lower row
+    set x0 [lindex $b1 0]
+    foreach net {x vout vin vout} dx {1.0 2.0 3.0 6.0} { riser $net [expr {$x0 + $dx}] [list ${name}_b1 ${name}_a] }
+
+    # MPR up, and its source down
+    lassign $r rx1
+    foreach net {xr vr} dx {0.3 1.1} {
+        set xp [expr {$rx1 + $dx}]
+        set py [lindex [pin ${name}_r $net $xp] 0]
+        via v2 $net $xp $py
+        lappend ::SPINE($net,$xp) $py [expr {[lindex $r 3] + 1.0}]
+        set ::RISER($net,$xp) 1
+    }
+    riser vin [expr {$rx1 + 1.9}] [list ${name}_r ${name}_a]
+
+    set DEV($name,parts) [list ${name}_a ${name}_b2]
+    return [list $x $y [expr {max([lindex $a 2], [lindex $b2 2])}] [lindex $b2 3]]
+}
+
+# Risers from both plates of a capacitor, down to y: the top plate comes
+# down on m4 at xt, and the bottom plate itself is m3 at xb.
+proc drop {name top bottom y xt xb} {
+    global DEV WIRE SPINE RISER
+    lassign $DEV($name,plate) - py1
+    lassign $DEV($name,box) - oy1
+    vwire m4 $top $xt $y [expr {$py1 + 0.5}] $WIRE
+    via v3 $top $xt $y
+    lappend SPINE($top,$xt) $y
+    lappend SPINE($bottom,$xb) $y [expr {$oy1 + 0.5}]
+    set RISER($top,$xt) 1
+    set RISER($bottom,$xb) 1
 }
 
 # m4 from (x, y) up or down into the top plate of a capacitor
@@ -468,24 +688,171 @@ foreach {net name} {vss pair vin load vref pair} {
     hwire m2 $net $yv $ea_right $ear_left [expr {$net eq "vref" ? $BUS : $RAIL}]
 }
 
-# inputs and outputs to the buses
-tap ea_pair eao   [expr {$ea_right + 0.8}]
+# inputs, outputs and supplies down to the buses
+tap ea_pair  eao  [expr {$ea_right + 0.8}]
+tap ea_pair  vout [expr {$ea_right + 1.8}]
 tap ear_pair vr   [expr {$ear_left - 0.8}]
-tap ea_pair vout  [expr {$ea_right + 1.8}]
 tap ear_pair eaor [expr {$ear_right + 0.8}]
+tap ear_pair vss  [expr {$ear_right + 2.0}]
+tap ear_load vin  [expr {$ear_right + 3.4}]
+
+# ----------------------------------------------------------------------------
+# AP stage and replica
+# ----------------------------------------------------------------------------
+
+set x [expr {$ear_right + 6.0}]
+
+# X, damping, droop pull-down, bleed, and MPA on top
+lassign [column $x 0 {
+    {fet mib   n 5.75 1    8 nbias x     vss  vss}
+    {fet mb    n 3.15 0.15 4 n1    x     vss  vss}
+    {fet md    n 0.42 0.15 1 n1    n1    vss  vss}
+    {fet mdn   n 3    0.5  2 vg    x     dm   vss}
+    {fet mdg   n 1    0.5  1 vg    vg    dm   vss}
+    {fet mfx   n 2    0.5  2 x     vin   gb   vss}
+    {fet mgs   n 1    1    1 nbias gb    vss  vss}
+    {fet mbl   n 5    0.15 4 gb    vout  vss  vss}
+    {fet mss   p 0.42 0.5  1 x     vg    vin  vin}
+    {fet mxup  p 1    0.15 1 ena   x     vin  vin}
+    {fet msw   p 2    0.15 2 enb   x     d2   vin}
+    {pass mpa}
+}] right top1 names
+set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+
+# VSET, clamp, replica follower, and M2 around M2R
+lassign [column $x 0 {
+    {fet mfol   n 4    1    4 eao   vin   vset  vss}
+    {fet mfs    n 3    1    2 nbias vset  vss   vss}
+    {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
+    {fet mcr    n 3.5  1    2 nbias ns    vss   vss}
+    {fet m10    n 5    0.15 4 ns    vout  vss   vss}
+    {fet mcoff  n 0.42 0.15 1 enb   ns    vss   vss}
+    {fet mfolr  n 5.33 1    1 eaor  vin   vsetr vss}
+    {fet mfsr   n 2    1    1 nbias vsetr vss   vss}
+    {fet msroff n 0.42 0.15 1 enb   vsetr vss   vss}
+    {fet mcs    p 0.42 0.15 1 vset  ns    vout  vout}
+    {fet m2a    p 2.5  0.15 4 vset  d2    vout  vout}
+    {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
+    {fet m2b    p 2.5  0.15 4 vset  d2    vout  vout}
+}] right top2 names
+set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+
+# droop detector, its bias, and the rest of the replica
+lassign [column $x 0 {
+    {fet mbn    n 1    1    1 nbias pb    vss   vss}
+    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
+    {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
+    {fet mdr    n 2.1  0.15 2 vkm   vkm   vss   vss}
+    {fet mk     n 4.8  0.5  2 vk    vin   n1    vss}
+    {fet mibr   n 3    1    2 nbias xr    vss   vss}
+    {fet mrsw   n 2    0.15 1 ena   rb    vss   vss}
+    {fet mvroff n 0.42 0.15 1 enb   vr    vss   vss}
+    {fet mbp    p 2    0.5  2 pb    pb    vin   vin}
+    {fet mks    p 2    0.5  1 pb    vk    vin   vin}
+    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
+    {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
+    {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
+}] right top3 names
+set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+
+# resistors
+lassign [column $x 0 {
+    {res rb  0.35 400   15 pb    gp}
+    {res rn  0.35 400   15 nbias gn}
+}] right top4 names
+set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+lassign [column $x 0 {
+    {res rr  0.35 115.5 7  vr    rb}
+    {res rdr 0.35 52.7  3  xr    dxr}
+    {res rdp 0.35 20.17 3  x     dm}
+    {res rds 1.41 0.52  1  dm    dr}
+}] right top5 names
+set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+
+# ----------------------------------------------------------------------------
+# Capacitors of the AP stage and replica
+# ----------------------------------------------------------------------------
+# A row above the columns. Cd is two units, since no side may exceed 30 um.
+
+set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + 6.0}]
+set x [expr {$x - 2.0}]
+set used {}
+foreach {name w top bottom} {
+    cd2 27.5 dr   vss
+    cd1 27.5 dr   vss
+    cdr 22   dxr  vss
+    cvr 22   vr   vss
+    cn  20   vout gn
+    cc  16   vout gp
+} {
+    lassign [mim $name $w $w $top $bottom [expr {$x - $w - 1.86}] $cap_y] cx1 - cx2
+    set x [expr {$cx1 - $CAP_GAP}]
+
+    # the risers come down clear of every band of spines, the top plate's
+    # within the plate
+    lassign $DEV($name,plate) px1 - px2
+    set free {}
+    foreach {a b} [list $px1 $px2 $cx1 $cx2] {
+        for {set xv [expr {$b - 0.8}]} {$xv > $a + 0.8} {set xv [expr {$xv - 0.1}]} {
+            set ok 1
+            foreach span [concat $BAND(all) [lmap u $used {list [expr {$u - 0.5}] [expr {$u + 0.5}]}]] {
+                if {$xv > [lindex $span 0] - 0.8 && $xv < [lindex $span 1] + 0.8} { set ok 0 }
+            }
+            if {$ok} break
+        }
+        lappend free $xv
+        lappend used $xv
+    }
+    drop $name $top $bottom [expr {$cap_y - 1.6}] {*}$free
+}
+
+# ----------------------------------------------------------------------------
+# Links and buses
+# ----------------------------------------------------------------------------
+
 set bus [dict create]
 foreach net {nbias ena enb vout vr eao eaor} {
     dict set bus $net [expr {$BUS_Y - 0.8 * [dict size $bus]}]
 }
-# development ends
-dict for {net yb} $bus {
+dict set bus vss [expr {$BUS_Y - 0.8 * 7 - 0.3}]
+dict set bus vin [expr {$BUS_Y - 0.8 * 7 - 1.7}]
+
+# Buses join the spines of bands; a riser of a device in a column joins the
+# nearest spine of its net on a link of its own.
+proc median {values} { return [lindex [lsort -real $values] [expr {[llength $values] / 2}]] }
+set nets [lsort -unique [lmap key [array names SPINE] {lindex [split $key ,] 0}]]
+foreach net $nets {
     set xs [lsort -unique -real [lmap key [array names SPINE $net,*] {lindex [split $key ,] 1}]]
-    link $net $yb $xs {} 110
-    label_at $net m4 110 $yb
+    set risers [lmap xv $xs {expr {[info exists RISER($net,$xv)] ? $xv : [continue]}}]
+    set spines [lmap xv $xs {expr {[info exists RISER($net,$xv)] ? [continue] : $xv}}]
+    if {[dict exists $bus $net]} {
+        link $net [dict get $bus $net] $spines [expr {$net in {vss vin vout nbias ena enb} ? 0 : {}}]
+    } elseif {[llength $spines] > 1} {
+        link $net [track $net [lindex $spines 0] [lindex $spines end] [median [concat {*}[lmap xv $spines {set SPINE($net,$xv)}]]]] $spines
+    }
+    set bands [lmap key [array names BAND $net,*] {set BAND($key)}]
+    foreach xv $risers {
+        set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
+        set ends [lsort -real [list $xv $near]]
+        set y [median $SPINE($net,$xv)]
+        if {$y > $cap_y - 2} {
+            link $net [track $net {*}$ends [expr {$cap_y - 2.4}] [expr {$cap_y - 2.2}]] $ends
+        } else {
+            link $net [track $net {*}$ends $y] $ends
+        }
+    }
 }
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+foreach net {nbias ena enb vout vss vin} { label_at $net m4 0.5 [dict get $bus $net] }
 label_at vref m2 48 [lindex [lindex $DEV(ea_pair,vref) 0] 0]
-label_at vss m2 48 [lindex [lindex $DEV(ea_pair,vss) 0] 0]
-label_at vin m2 48 [lindex [lindex $DEV(ea_load,vin) 0] 0]
+foreach net {x xr} {
+    set key [lindex [lsort [array names SPINE $net,*]] 0]
+    label_at $net m3 [lindex [split $key ,] 1] [lindex $SPINE($key) 0]
+}
 
 spines
 if {[info exists env(LAYOUT_DEBUG)]} {
