@@ -8,11 +8,14 @@ CELLS    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 VERILOG  := $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL     := build/ctrl
 RTL      := rtl/amaldo_ctrl.sv
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT   := build/layout/ldo_core.gds
 
-.PHONY: all ctrl sim blocks test check clean
+.PHONY: all ctrl layout png sim blocks test check clean
 
 all: ctrl
 
@@ -39,6 +42,23 @@ $(CTRL)/amaldo_ctrl_cells.spice: $(CTRL)/amaldo_ctrl.json flow/ctrl_views.py
 	$(PYTHON) flow/ctrl_views.py cells $< $(CELLS)/spice/sky130_fd_sc_hd.spice $@
 
 # ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+# Magic exits with 0 after a failed script, so the GDS, written last, is
+# what shows that the script ran to its end.
+$(LAYOUT): layout/ldo_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) layout/ldo_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { grep -i error build/layout/magic.log; exit 1; }
+
+png: $(LAYOUT)
+	$(PYTHON_EXE) layout/ldo_core_png.py $(LAYOUT) doc/ldo_core.png
+
+# ----------------------------------------------------------------------------
 # Simulation and sign-off
 # ----------------------------------------------------------------------------
 
@@ -54,7 +74,7 @@ blocks: all
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-check: all test
+check: all layout test
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

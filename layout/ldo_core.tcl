@@ -16,6 +16,7 @@ set POWER     1.00      ;# m3 and m4 supply width
 set OVERHANG  1.20      ;# m2 pin of a single finger beyond its ring
 set GAP       0.60      ;# between the rings of one row
 set SPACE     {m2 0.14 m3 0.30 m4 0.30}
+set SUPPLY    {vin vss vout}    ;# nets drawn at the supply width
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -64,9 +65,10 @@ proc vwire {layer net x y1 y2 {width 0.40}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}] $net
 }
 
-# Cut area at its minimum size, and the metals grown by {dx dy} beyond it,
-# which meets the larger enclosure on one pair of sides
-proc via {kind net x y} {
+# Cut area of at least the minimum size, and the metals grown by {dx dy}
+# beyond it, which meets the larger enclosure on one pair of sides. Magic
+# fills a larger area with an array of cuts.
+proc via {kind net x y {w 0} {h 0}} {
     set size [dict get {v1 0.26 v2 0.28 v3 0.32} $kind]
     set cut  [dict get {v1 via1 v2 via2 v3 via3} $kind]
     set grow [dict get {
@@ -74,12 +76,13 @@ proc via {kind net x y} {
         v2 {m2 {0.05 0}    m3 {0.05 0.025}}
         v3 {m3 {0.05 0}    m4 {0.005 0.005}}
     } $kind]
-    set h [expr {$size / 2.0}]
+    set hw [expr {max($w, $size) / 2.0}]
+    set hh [expr {max($h, $size) / 2.0}]
     dict for {metal d} $grow {
         lassign $d dx dy
-        rect $metal [expr {$x - $h - $dx}] [expr {$y - $h - $dy}] [expr {$x + $h + $dx}] [expr {$y + $h + $dy}] $net
+        rect $metal [expr {$x - $hw - $dx}] [expr {$y - $hh - $dy}] [expr {$x + $hw + $dx}] [expr {$y + $hh + $dy}] $net
     }
-    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $cut [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
 proc label_at {net layer x y} {
@@ -215,7 +218,7 @@ proc mos {name model w l gates strips body x y} {
     set k [llength $straps]
     set room [expr {$cy2 - $cy1 - 0.1}]
     if {$k == 1 || $split} {
-        set height [expr {min($STRAP, $room)}]
+        set height [expr {min($k == 1 ? 1.2 : $STRAP, $room)}]
         set ys [lrepeat $k [expr {($cy1 + $cy2) / 2.0}]]
     } elseif {$k > 1} {
         set height [expr {min($STRAP, ($room - ($k - 1) * 0.16) / $k)}]
@@ -366,20 +369,21 @@ proc mim {name w l top bottom x y {mirror 0}} {
 proc pin {name net x} {
     global DEV
     if {![info exists DEV($name,$net)]} { error "$name has no pin $net" }
-    set ys {}
+    set rows {}
     foreach one $DEV($name,$net) {
-        lassign $one py px1 px2
-        if {$x >= $px1 + 0.2 && $x <= $px2 - 0.2} { lappend ys $py }
+        lassign $one py px1 px2 h
+        if {$x >= $px1 + 0.2 && $x <= $px2 - 0.2} { lappend rows [list $py $h] }
     }
-    if {$ys eq {}} { error "$name: pin $net does not reach x = $x" }
-    return $ys
+    if {$rows eq {}} { error "$name: pin $net does not reach x = $x" }
+    return $rows
 }
 
 proc riser {net x names {ends {}} {width 0.40}} {
     set ys $ends
     foreach name $names {
-        foreach py [pin $name $net $x] {
-            via v2 $net $x $py
+        foreach row [pin $name $net $x] {
+            lassign $row py h
+            if {$width > 0.5} { via v2 $net $x $py [expr {$width - 0.1}] [expr {$h - 0.1}] } else { via v2 $net $x $py }
             lappend ys $py
         }
     }
@@ -390,29 +394,30 @@ array set SPINE {}
 array set RISER {}
 
 proc tap {name net x {row 0}} {
-    global DEV SPINE
+    global DEV SPINE SUPPLY POWER
     lassign [lindex $DEV($name,$net) $row] py px1 px2 h
-    set width [expr {min(0.30, $h)}]
+    set supply [expr {$net in $SUPPLY}]
+    set width [expr {min($supply ? $POWER : 0.30, $h)}]
     if {$x < $px1} { hwire m2 $net $py $x $px1 $width } elseif {$x > $px2} { hwire m2 $net $py $px2 $x $width }
-    via v2 $net $x $py
+    if {$supply} { via v2 $net $x $py [expr {$POWER - 0.1}] [expr {$width - 0.1}] } else { via v2 $net $x $py }
     lappend SPINE($net,$x) $py
 }
 
 proc link {net y xs {x1 {}} {x2 {}}} {
-    global SPINE WIRE POWER
+    global SPINE WIRE POWER SUPPLY
     foreach x $xs {
-        via v3 $net $x $y
+        if {$net in $SUPPLY} { via v3 $net $x $y [expr {$POWER - 0.1}] [expr {$POWER - 0.1}] } else { via v3 $net $x $y }
         lappend SPINE($net,$x) $y
     }
     set ends [concat $xs $x1 $x2]
-    set width [expr {$net in {vin vss} ? $POWER : $WIRE}]
+    set width [expr {$net in $::SUPPLY ? $POWER : $WIRE}]
     hwire m4 $net $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $width
 }
 
 # the free m4 track nearest to y for a link from x1 to x2
 proc track {net x1 x2 y {top 1e9}} {
     global SHAPES
-    set m [expr {($net in {vin vss} ? 0.5 : 0.2) + 0.31}]
+    set m [expr {($net in $::SUPPLY ? 0.5 : 0.2) + 0.31}]
     for {set n 0} {$n < 400} {incr n} {
         set t [expr {$y + ($n % 2 ? -1 : 1) * ($n + 1) / 2 * 0.1}]
         set free [expr {$t <= $top}]
@@ -429,7 +434,7 @@ proc spines {} {
     global SPINE WIRE POWER
     foreach key [lsort [array names SPINE]] {
         lassign [split $key ,] net x
-        set width [expr {$net in {vin vss} ? $POWER : $WIRE}]
+        set width [expr {$net in $::SUPPLY ? $POWER : $WIRE}]
         set y1 [tcl::mathfunc::min {*}$SPINE($key)]
         set y2 [expr {max([tcl::mathfunc::max {*}$SPINE($key)], $y1 + 0.4)}]
         vwire m3 $net $x $y1 $y2 $width
@@ -476,10 +481,10 @@ proc band {names x} {
     global DEV BAND
     set nets {}
     foreach name $names { foreach net $DEV($name,nets) { if {$net ni $nets} { lappend nets $net } } }
-    set nets [concat [lsearch -all -inline -regexp $nets {^(vss|vin)$}] [lsearch -all -inline -not -regexp $nets {^(vss|vin)$}]]
+    set nets [concat [lsearch -all -inline -regexp $nets {^(vss|vin|vout)$}] [lsearch -all -inline -not -regexp $nets {^(vss|vin|vout)$}]]
     set at $x
     foreach net $nets {
-        set half [expr {$net in {vss vin} ? 0.5 : 0.2}]
+        set half [expr {$net in $::SUPPLY ? 0.5 : 0.2}]
         set at [expr {$at + $half}]
         set BAND($net,$x) $at
         set at [expr {$at + $half + 0.4}]
@@ -560,8 +565,8 @@ proc ea {tag x y inp inn out} {
 # ----------------------------------------------------------------------------
 # MPA in two rows of 2 um fingers, with a dummy at each end of each row. The
 # upper row is split around MPR, which sits between a dummy on VIN and one on
-# VR. The lower row and the right part of the upper row are tapped to the
-# band; the left part joins the lower row through risers, and MPR rises to
+# VR. The rows lie across a column and its band, whose spines rise into the
+# lower row; the upper row joins the lower through risers, and MPR rises to
 # links above.
 
 proc pass {name x y} {
@@ -580,23 +585,44 @@ proc pass {name x y} {
     set r  [mos ${name}_r  $p 2 0.25 {vin xr vr} {vin vin vr vr} vin [expr {[lindex $b1 2] + 0.3}] $yb]
     set b2 [mos ${name}_b2 $p 2 0.25 [list {*}[lrepeat $right x] vin] [list {*}[lrange $run 0 $right] vin] vin [expr {[lindex $r 2] + 0.3}] $yb]
 
-    # left part of the upper row down to the lower row
-    set x0 [lindex $b1 0]
-    foreach net {x vout vin vout} dx {1.0 2.0 3.0 6.0} { riser $net [expr {$x0 + $dx}] [list ${name}_b1 ${name}_a] }
-
     # MPR up, and its source down
     lassign $r rx1
     foreach net {xr vr} dx {0.3 1.1} {
         set xp [expr {$rx1 + $dx}]
-        set py [lindex [pin ${name}_r $net $xp] 0]
+        set py [lindex [pin ${name}_r $net $xp] 0 0]
         via v2 $net $xp $py
         lappend ::SPINE($net,$xp) $py [expr {[lindex $r 3] + 1.0}]
         set ::RISER($net,$xp) 1
     }
     riser vin [expr {$rx1 + 1.9}] [list ${name}_r ${name}_a]
 
-    set DEV($name,parts) [list ${name}_a ${name}_b2]
-    return [list $x $y [expr {max([lindex $a 2], [lindex $b2 2])}] [lindex $b2 3]]
+    set DEV($name,box) [list $x $y [expr {max([lindex $a 2], [lindex $b2 2])}] [lindex $b2 3]]
+    return $DEV($name,box)
+}
+
+# Both parts of the upper row down to the lower row, clear of the spines of
+# the band that rise into the lower row
+proc join_rows {name} {
+    global DEV BAND POWER
+    set taken {}
+    foreach key [array names BAND] { if {$key ne "all"} { lappend taken $BAND($key) } }
+    foreach part {b1 b2} {
+        lassign $DEV(${name}_$part,box) x1 - x2
+        set xv [expr {$x1 + 0.8}]
+        foreach net {x vout vin vout} {
+            set width [expr {$net eq "x" ? 0.4 : $POWER}]
+            while {1} {
+                set clear [expr {$xv + $width / 2.0 < $x2 - 0.3}]
+                foreach other $taken { if {abs($other - $xv) < $width / 2.0 + 0.8} { set clear 0 } }
+                if {$clear || $xv > $x2} break
+                set xv [expr {$xv + 0.1}]
+            }
+            if {$xv > $x2} { error "$name: no room for a riser in $part" }
+            riser $net $xv [list ${name}_$part ${name}_a] {} $width
+            lappend taken $xv
+            set xv [expr {$xv + $width / 2.0 + 1.0}]
+        }
+    }
 }
 
 # Risers from both plates of a capacitor, down to y: the top plate comes
@@ -635,7 +661,7 @@ load ldo_core
 set EA_PITCH 52.0
 set CAP_GAP  2.0
 set CAP_Y    22.0
-set BUS_Y    -1.0      ;# first m4 bus line under the amplifiers, then 0.8 um apart
+set BUS_Y    -0.4      ;# top of the m4 bus under the amplifiers
 
 set main [ea ea  0         0 vref vout eao]
 set rep  [ea ear $EA_PITCH 0 vref vr   eaor]
@@ -690,7 +716,7 @@ foreach {net name} {vss pair vin load vref pair} {
 
 # inputs, outputs and supplies down to the buses
 tap ea_pair  eao  [expr {$ea_right + 0.8}]
-tap ea_pair  vout [expr {$ea_right + 1.8}]
+tap ea_pair  vout [expr {$ea_right + 2.0}]
 tap ear_pair vr   [expr {$ear_left - 0.8}]
 tap ear_pair eaor [expr {$ear_right + 0.8}]
 tap ear_pair vss  [expr {$ear_right + 2.0}]
@@ -702,34 +728,35 @@ tap ear_load vin  [expr {$ear_right + 3.4}]
 
 set x [expr {$ear_right + 6.0}]
 
-# X, damping, droop pull-down, bleed, and MPA on top
+# bleed, damping and X, with MPA across the column and its band
 lassign [column $x 0 {
-    {fet mib   n 5.75 1    8 nbias x     vss  vss}
-    {fet mb    n 3.15 0.15 4 n1    x     vss  vss}
-    {fet md    n 0.42 0.15 1 n1    n1    vss  vss}
-    {fet mdn   n 3    0.5  2 vg    x     dm   vss}
-    {fet mdg   n 1    0.5  1 vg    vg    dm   vss}
-    {fet mfx   n 2    0.5  2 x     vin   gb   vss}
-    {fet mgs   n 1    1    1 nbias gb    vss  vss}
-    {fet mbl   n 5    0.15 4 gb    vout  vss  vss}
-    {fet mss   p 0.42 0.5  1 x     vg    vin  vin}
-    {fet mxup  p 1    0.15 1 ena   x     vin  vin}
-    {fet msw   p 2    0.15 2 enb   x     d2   vin}
-    {pass mpa}
+    {fet mbl    n 5    0.15 4 gb    vout  vss   vss}
+    {fet mgs    n 1    1    1 nbias gb    vss   vss}
+    {fet mfx    n 2    0.5  2 x     vin   gb    vss}
+    {fet mdg    n 1    0.5  1 vg    vg    dm    vss}
+    {fet mdn    n 3    0.5  2 vg    x     dm    vss}
+    {fet mib    n 5.75 1    8 nbias x     vss   vss}
+    {fet mss    p 0.42 0.5  1 x     vg    vin   vin}
+    {fet mxup   p 1    0.15 1 ena   x     vin   vin}
+    {fet msw    p 2    0.15 2 enb   x     d2    vin}
 }] right top1 names
-set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+set top1 [lindex [pass mpa $x [expr {$top1 + 2.0}]] 3]
+set x [expr {[band [concat $names mpa_a] [expr {$right + 1.0}]] + 1.0}]
+join_rows mpa
+set covered [lmap key [array names BAND] {expr {$key eq "all" ? [continue] : $BAND($key)}}]
+set x [expr {max($x, [lindex $DEV(mpa,box) 2] + 2.2)}]
 
-# VSET, clamp, replica follower, and M2 around M2R
+# clamp, replica follower, VSET, and M2 around M2R
 lassign [column $x 0 {
-    {fet mfol   n 4    1    4 eao   vin   vset  vss}
-    {fet mfs    n 3    1    2 nbias vset  vss   vss}
-    {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
     {fet mcr    n 3.5  1    2 nbias ns    vss   vss}
     {fet m10    n 5    0.15 4 ns    vout  vss   vss}
     {fet mcoff  n 0.42 0.15 1 enb   ns    vss   vss}
     {fet mfolr  n 5.33 1    1 eaor  vin   vsetr vss}
     {fet mfsr   n 2    1    1 nbias vsetr vss   vss}
     {fet msroff n 0.42 0.15 1 enb   vsetr vss   vss}
+    {fet mfol   n 4    1    4 eao   vin   vset  vss}
+    {fet mfs    n 3    1    2 nbias vset  vss   vss}
+    {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
     {fet mcs    p 0.42 0.15 1 vset  ns    vout  vout}
     {fet m2a    p 2.5  0.15 4 vset  d2    vout  vout}
     {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
@@ -737,19 +764,21 @@ lassign [column $x 0 {
 }] right top2 names
 set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
 
-# droop detector, its bias, and the rest of the replica
+# droop detector and pull-down around N1, and the rest of the replica
 lassign [column $x 0 {
     {fet mbn    n 1    1    1 nbias pb    vss   vss}
-    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
     {fet mdr    n 2.1  0.15 2 vkm   vkm   vss   vss}
-    {fet mk     n 4.8  0.5  2 vk    vin   n1    vss}
-    {fet mibr   n 3    1    2 nbias xr    vss   vss}
     {fet mrsw   n 2    0.15 1 ena   rb    vss   vss}
     {fet mvroff n 0.42 0.15 1 enb   vr    vss   vss}
+    {fet mibr   n 3    1    2 nbias xr    vss   vss}
+    {fet mk     n 4.8  0.5  2 vk    vin   n1    vss}
+    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
+    {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
+    {fet mb     n 3.15 0.15 4 n1    x     vss   vss}
+    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
     {fet mbp    p 2    0.5  2 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
-    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
     {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
     {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
 }] right top3 names
@@ -774,7 +803,7 @@ set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
 # ----------------------------------------------------------------------------
 # A row above the columns. Cd is two units, since no side may exceed 30 um.
 
-set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + 6.0}]
+set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + 7.0}]
 set x [expr {$x - 2.0}]
 set used {}
 foreach {name w top bottom} {
@@ -803,7 +832,7 @@ foreach {name w top bottom} {
         lappend free $xv
         lappend used $xv
     }
-    drop $name $top $bottom [expr {$cap_y - 1.6}] {*}$free
+    drop $name $top $bottom [expr {$cap_y - 2.0}] {*}$free
 }
 
 # ----------------------------------------------------------------------------
@@ -811,11 +840,14 @@ foreach {name w top bottom} {
 # ----------------------------------------------------------------------------
 
 set bus [dict create]
-foreach net {nbias ena enb vout vr eao eaor} {
-    dict set bus $net [expr {$BUS_Y - 0.8 * [dict size $bus]}]
+set y $BUS_Y
+set half 0.2
+foreach net {nbias ena enb vr eao eaor vout vss vin} {
+    set next [expr {$net in $SUPPLY ? $POWER / 2.0 : $WIRE / 2.0}]
+    set y [expr {$y - $half - 0.4 - $next}]
+    dict set bus $net $y
+    set half $next
 }
-dict set bus vss [expr {$BUS_Y - 0.8 * 7 - 0.3}]
-dict set bus vin [expr {$BUS_Y - 0.8 * 7 - 1.7}]
 
 # Buses join the spines of bands; a riser of a device in a column joins the
 # nearest spine of its net on a link of its own.
@@ -830,13 +862,13 @@ foreach net $nets {
     } elseif {[llength $spines] > 1} {
         link $net [track $net [lindex $spines 0] [lindex $spines end] [median [concat {*}[lmap xv $spines {set SPINE($net,$xv)}]]]] $spines
     }
-    set bands [lmap key [array names BAND $net,*] {set BAND($key)}]
+    set bands [lmap key [array names BAND $net,*] {expr {$BAND($key) in $covered ? [continue] : $BAND($key)}}]
     foreach xv $risers {
         set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
         set ends [lsort -real [list $xv $near]]
         set y [median $SPINE($net,$xv)]
         if {$y > $cap_y - 2} {
-            link $net [track $net {*}$ends [expr {$cap_y - 2.4}] [expr {$cap_y - 2.2}]] $ends
+            link $net [track $net {*}$ends [expr {$cap_y - 3.0}] [expr {$cap_y - 2.8}]] $ends
         } else {
             link $net [track $net {*}$ends $y] $ends
         }
