@@ -1,0 +1,24 @@
+# layout-loop-ss-cold: no AP margin at ss_cold and 5 mA on the drawn core
+
+## 1. Failure
+
+The row core_loop_margin (loop bench, tb/core_loop.sp, on the extracted core) gave no value at ss_cold with 5 mA. The post script stopped on "loop gain below one at the lowest frequency" in the state with the array code at 0, where MPA carries the whole load. The other five cases passed.
+
+The figures of that run are below, beside the same deck on the schematics (`signoff sim signoff/core.toml loop --schematic`).
+
+| Corner | Load | Extracted (deg) | Schematic (deg) |
+|---|---|---|---|
+| tt | 0 | 67.7 | 72.0 |
+| tt | 5 mA | 79.3 | 79.0 |
+| ss_cold | 0 | 73.2 | 74.9 |
+| ss_cold | 5 mA | no value | 77.3 |
+| ff_hot | 0 | 77.6 | 71.6 |
+| ff_hot | 5 mA | 78.3 | 73.2 |
+
+## 2. Cause
+
+At ss_cold, 1.62 V and 5 mA with the code at 0, MPA is at its limit in both netlists: X sits at 20 mV. The schematic still just holds VOUT (1396.8 mV), but the extracted core, whose MPA is 100 single-finger devices rather than one device of nf = 100, drives slightly less and falls out of regulation (1395.8 mV), so the loop gain at 1 kHz is 0.65. The state with MPA at its set current (code 151) has a loop gain of 106 at 1 kHz there.
+
+## 3. Fix
+
+None in the layout. MPA must carry 5 mA at a VSD of 0.22 V at ss_cold with the array at 0, which is a change to ldo_ap. The row must then be rerun on the drawn core with the new MPA, whose finger count is MPA_FINGERS in layout/ldo_core.tcl.
