@@ -6,17 +6,26 @@
 # Constants (um)
 # ----------------------------------------------------------------------------
 
-set OUT       build/layout/ldo_core.gds
-set MPA_FINGERS 100     ;# 2 um fingers of the pass device, a multiple of four
-set STRAP     0.40      ;# m2 strap over a device body, at most
-set BUS       0.36      ;# m2 gate bus over the poly contacts
-set RAIL      0.36      ;# m2 rail over the bottom side of a guard ring
-set WIRE      0.40      ;# m3 and m4 signal width
-set POWER     1.00      ;# m3 and m4 supply width
-set OVERHANG  1.20      ;# m2 pin of a single finger beyond its ring
-set GAP       0.60      ;# between the rings of one row
-set SPACE     {m2 0.14 m3 0.30 m4 0.30}
-set SUPPLY    {vin vss vout}    ;# nets drawn at the supply width
+set OUT         build/layout/ldo_core.gds
+set MPA_FINGERS 100       ;# 2 um fingers of MPA, a multiple of four
+set STRAP       0.40      ;# m2 strap over a device body, at most
+set BUS         0.36      ;# m2 gate bus over the poly contacts
+set RAIL        0.36      ;# m2 rail over the bottom side of a guard ring
+set WIRE        0.40      ;# m3 and m4 signal width
+set POWER       1.00      ;# m3 and m4 supply width
+set OVERHANG    1.20      ;# m2 pin of a single finger beyond its ring
+set SPACE       {m2 0.14 m3 0.30 m4 0.30}
+set SUPPLY      {vin vss vout}      ;# nets drawn at the supply width
+
+set EA_PITCH    52.0      ;# between the left edges of the two EAs
+set BUS_Y       -0.4      ;# top of the m4 bus under the EAs
+set CAP_Y       22.0      ;# C_B above the EAs
+set CAP_GAP     2.0       ;# between MIM units
+set AP_GAP      6.0       ;# from the EAs to the first column
+set BAND_GAP    1.0       ;# between a column and its band
+set WELL_GAP    2.0       ;# between guard rings of unlike wells
+set CAP_ROW     7.0       ;# AP capacitors above the highest column
+set CAP_DROP    2.0       ;# plate risers end this far under their row
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -430,6 +439,8 @@ proc track {net x1 x2 y {top 1e9}} {
     error "no m4 track near $y"
 }
 
+proc median {values} { return [lindex [lsort -real $values] [expr {[llength $values] / 2}]] }
+
 proc spines {} {
     global SPINE WIRE POWER
     foreach key [lsort [array names SPINE]] {
@@ -465,7 +476,7 @@ proc column {x y specs} {
         if {$last ne {}} {
             set a [well $last]
             set b [well $spec]
-            set y [expr {$y + ($a eq "psub" && $b eq "psub" ? 0.6 : $a eq $b ? 0.3 : 2.0)}]
+            set y [expr {$y + ($a eq "psub" && $b eq "psub" ? 0.6 : $a eq $b ? 0.3 : $::WELL_GAP)}]
         }
         set box [{*}$spec $x $y]
         set y [lindex $box 3]
@@ -477,11 +488,11 @@ proc column {x y specs} {
     return [list $right $y $names]
 }
 
-proc band {names x} {
+proc band {names x {first {}}} {
     global DEV BAND
     set nets {}
     foreach name $names { foreach net $DEV($name,nets) { if {$net ni $nets} { lappend nets $net } } }
-    set nets [concat [lsearch -all -inline -regexp $nets {^(vss|vin|vout)$}] [lsearch -all -inline -not -regexp $nets {^(vss|vin|vout)$}]]
+    set nets [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
     set at $x
     foreach net $nets {
         set half [expr {$net in $::SUPPLY ? 0.5 : 0.2}]
@@ -557,7 +568,6 @@ proc ea {tag x y inp inn out} {
     tap ${tag}_tail nbias [expr {$s5 - 2.2}]
     tap ${tag}_offo enb   [expr {$s6 + 0.9}]
     tap ${tag}_offm ena   [expr {$s8 + 0.9}]
-    return [list $s5 $s6 $s8]
 }
 
 # ----------------------------------------------------------------------------
@@ -585,7 +595,7 @@ proc pass {name x y} {
     set r  [mos ${name}_r  $p 2 0.25 {vin xr vr} {vin vin vr vr} vin [expr {[lindex $b1 2] + 0.3}] $yb]
     set b2 [mos ${name}_b2 $p 2 0.25 [list {*}[lrepeat $right x] vin] [list {*}[lrange $run 0 $right] vin] vin [expr {[lindex $r 2] + 0.3}] $yb]
 
-    # MPR up, and its source down
+    # MPR up
     lassign $r rx1
     foreach net {xr vr} dx {0.3 1.1} {
         set xp [expr {$rx1 + $dx}]
@@ -594,20 +604,25 @@ proc pass {name x y} {
         lappend ::SPINE($net,$xp) $py [expr {[lindex $r 3] + 1.0}]
         set ::RISER($net,$xp) 1
     }
-    riser vin [expr {$rx1 + 1.9}] [list ${name}_r ${name}_a]
+
+    # the three rails of the upper row are one line
+    lassign [lindex $DEV(${name}_r,vin) end] yr
+    hbar m2 vin $yr [lindex $b1 0] [lindex $b2 2] $::RAIL
 
     set DEV($name,box) [list $x $y [expr {max([lindex $a 2], [lindex $b2 2])}] [lindex $b2 3]]
     return $DEV($name,box)
 }
 
-# Both parts of the upper row down to the lower row, clear of the spines of
-# the band that rise into the lower row
+# Both parts of the upper row down to the lower row, clear of the spines
+# that rise into the lower row
 proc join_rows {name} {
     global DEV BAND POWER
     set taken {}
-    foreach key [array names BAND] { if {$key ne "all"} { lappend taken $BAND($key) } }
+    foreach key [array names BAND {[xv]*}] { if {[lindex [split $key ,] 0] in {x vin vout}} { lappend taken $BAND($key) } }
+    lassign $DEV(${name}_a,box) - - xa
     foreach part {b1 b2} {
         lassign $DEV(${name}_$part,box) x1 - x2
+        set x2 [expr {min($x2, $xa)}]
         set xv [expr {$x1 + 0.8}]
         foreach net {x vout vin vout} {
             set width [expr {$net eq "x" ? 0.4 : $POWER}]
@@ -658,13 +673,8 @@ load ldo_core
 # Error amplifiers and C_B
 # ----------------------------------------------------------------------------
 
-set EA_PITCH 52.0
-set CAP_GAP  2.0
-set CAP_Y    22.0
-set BUS_Y    -0.4      ;# top of the m4 bus under the amplifiers
-
-set main [ea ea  0         0 vref vout eao]
-set rep  [ea ear $EA_PITCH 0 vref vr   eaor]
+ea ea  0         0 vref vout eao
+ea ear $EA_PITCH 0 vref vr   eaor
 lassign $DEV(ea_pair,box) - - ea_right
 lassign $DEV(ear_pair,box) ear_left - ear_right
 
@@ -726,7 +736,7 @@ tap ear_load vin  [expr {$ear_right + 3.4}]
 # AP stage and replica
 # ----------------------------------------------------------------------------
 
-set x [expr {$ear_right + 6.0}]
+set x [expr {$ear_right + $AP_GAP}]
 
 # bleed, damping and X, with MPA across the column and its band
 lassign [column $x 0 {
@@ -740,11 +750,12 @@ lassign [column $x 0 {
     {fet mxup   p 1    0.15 1 ena   x     vin   vin}
     {fet msw    p 2    0.15 2 enb   x     d2    vin}
 }] right top1 names
-set top1 [lindex [pass mpa $x [expr {$top1 + 2.0}]] 3]
-set x [expr {[band [concat $names mpa_a] [expr {$right + 1.0}]] + 1.0}]
+set mpa_y [expr {$top1 + $WELL_GAP}]
+set top1 [lindex [pass mpa $x $mpa_y] 3]
+set x [expr {[band [concat $names mpa_a] [expr {$right + $BAND_GAP}] {vin vout x}] + $BAND_GAP}]
 join_rows mpa
 set covered [lmap key [array names BAND] {expr {$key eq "all" ? [continue] : $BAND($key)}}]
-set x [expr {max($x, [lindex $DEV(mpa,box) 2] + 2.2)}]
+set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 
 # clamp, replica follower, VSET, and M2 around M2R
 lassign [column $x 0 {
@@ -762,7 +773,7 @@ lassign [column $x 0 {
     {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
     {fet m2b    p 2.5  0.15 4 vset  d2    vout  vout}
 }] right top2 names
-set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
 # droop detector and pull-down around N1, and the rest of the replica
 lassign [column $x 0 {
@@ -782,29 +793,32 @@ lassign [column $x 0 {
     {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
     {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
 }] right top3 names
-set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
 # resistors
+# RDS is drawn at 0.52 um, not the 0.5 um of the schematic, because the
+# generator's body at 0.5 um falls under the 0.35 um width rule.
 lassign [column $x 0 {
     {res rb  0.35 400   15 pb    gp}
     {res rn  0.35 400   15 nbias gn}
 }] right top4 names
-set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 lassign [column $x 0 {
     {res rr  0.35 115.5 7  vr    rb}
     {res rdr 0.35 52.7  3  xr    dxr}
     {res rdp 0.35 20.17 3  x     dm}
     {res rds 1.41 0.52  1  dm    dr}
 }] right top5 names
-set x [expr {[band $names [expr {$right + 1.0}]] + 1.0}]
+
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
 # ----------------------------------------------------------------------------
 # Capacitors of the AP stage and replica
 # ----------------------------------------------------------------------------
 # A row above the columns. Cd is two units, since no side may exceed 30 um.
 
-set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + 7.0}]
-set x [expr {$x - 2.0}]
+set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + $CAP_ROW}]
+set x [expr {$x - $CAP_GAP}]
 set used {}
 foreach {name w top bottom} {
     cd2 27.5 dr   vss
@@ -832,7 +846,7 @@ foreach {name w top bottom} {
         lappend free $xv
         lappend used $xv
     }
-    drop $name $top $bottom [expr {$cap_y - 2.0}] {*}$free
+    drop $name $top $bottom [expr {$cap_y - $CAP_DROP}] {*}$free
 }
 
 # ----------------------------------------------------------------------------
@@ -851,7 +865,6 @@ foreach net {nbias ena enb vr eao eaor vout vss vin} {
 
 # Buses join the spines of bands; a riser of a device in a column joins the
 # nearest spine of its net on a link of its own.
-proc median {values} { return [lindex [lsort -real $values] [expr {[llength $values] / 2}]] }
 set nets [lsort -unique [lmap key [array names SPINE] {lindex [split $key ,] 0}]]
 foreach net $nets {
     set xs [lsort -unique -real [lmap key [array names SPINE $net,*] {lindex [split $key ,] 1}]]
@@ -860,15 +873,17 @@ foreach net $nets {
     if {[dict exists $bus $net]} {
         link $net [dict get $bus $net] $spines [expr {$net in {vss vin vout nbias ena enb} ? 0 : {}}]
     } elseif {[llength $spines] > 1} {
-        link $net [track $net [lindex $spines 0] [lindex $spines end] [median [concat {*}[lmap xv $spines {set SPINE($net,$xv)}]]]] $spines
+        set under [expr {[llength [lmap xv $spines {expr {$xv in $covered ? $xv : [continue]}}]] ? $mpa_y - 1.2 : 1e9}]
+        set y [expr {min([median [concat {*}[lmap xv $spines {set SPINE($net,$xv)}]]], $under)}]
+        link $net [track $net [lindex $spines 0] [lindex $spines end] $y $under] $spines
     }
     set bands [lmap key [array names BAND $net,*] {expr {$BAND($key) in $covered ? [continue] : $BAND($key)}}]
     foreach xv $risers {
         set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
         set ends [lsort -real [list $xv $near]]
         set y [median $SPINE($net,$xv)]
-        if {$y > $cap_y - 2} {
-            link $net [track $net {*}$ends [expr {$cap_y - 3.0}] [expr {$cap_y - 2.8}]] $ends
+        if {$y > $cap_y - $CAP_DROP - 0.1} {
+            link $net [track $net {*}$ends [expr {$cap_y - $CAP_DROP - 1.0}] [expr {$cap_y - $CAP_DROP - 0.8}]] $ends
         } else {
             link $net [track $net {*}$ends $y] $ends
         }
@@ -880,16 +895,13 @@ foreach net $nets {
 # ----------------------------------------------------------------------------
 
 foreach net {nbias ena enb vout vss vin} { label_at $net m4 0.5 [dict get $bus $net] }
-label_at vref m2 48 [lindex [lindex $DEV(ea_pair,vref) 0] 0]
+label_at vref m2 [expr {($ea_right + $ear_left) / 2.0}] [lindex $DEV(ea_pair,vref) 0 0]
 foreach net {x xr} {
     set key [lindex [lsort [array names SPINE $net,*]] 0]
     label_at $net m3 [lindex [split $key ,] 1] [lindex $SPINE($key) 0]
 }
 
 spines
-if {[info exists env(LAYOUT_DEBUG)]} {
-    foreach key [lsort [array names DEV *,box]] { puts "BOX $key [lmap v $DEV($key) {format %.2f $v}]" }
-}
 select top cell
 file mkdir [file dirname $OUT]
 gds write $OUT
