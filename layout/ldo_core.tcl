@@ -424,12 +424,12 @@ proc link {net y xs {x1 {}} {x2 {}}} {
 }
 
 # the free m4 track nearest to y for a link from x1 to x2
-proc track {net x1 x2 y {top 1e9}} {
+proc track {net x1 x2 y {top 1e9} {floor -1e9}} {
     global SHAPES
     set m [expr {($net in $::SUPPLY ? 0.5 : 0.2) + 0.31}]
     for {set n 0} {$n < 400} {incr n} {
         set t [expr {$y + ($n % 2 ? -1 : 1) * ($n + 1) / 2 * 0.1}]
-        set free [expr {$t <= $top}]
+        set free [expr {$t <= $top && $t >= $floor}]
         foreach shape $SHAPES(m4) {
             lassign $shape - c1 d1 c2 d2
             if {$x1 - $m < $c2 && $c1 < $x2 + $m && $t - $m < $d2 && $d1 < $t + $m} { set free 0; break }
@@ -577,7 +577,7 @@ proc ea {tag x y inp inn out} {
 # upper row is split around MPR, which sits between a dummy on VIN and one on
 # VR. The rows lie across a column and its band, whose spines rise into the
 # lower row; the upper row joins the lower through risers, and MPR rises to
-# links above.
+# links above it.
 
 proc pass {name x y} {
     global DEV MPA_FINGERS
@@ -602,7 +602,7 @@ proc pass {name x y} {
         set py [lindex [pin ${name}_r $net $xp] 0 0]
         via v2 $net $xp $py
         lappend ::SPINE($net,$xp) $py [expr {[lindex $r 3] + 1.0}]
-        set ::RISER($net,$xp) 1
+        set ::RISER($net,$xp) [expr {[lindex $r 3] + 0.8}]
     }
 
     # the three rails of the upper row are one line
@@ -795,9 +795,8 @@ lassign [column $x 0 {
 }] right top3 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
-# resistors
-# RDS is drawn at 0.52 um, not the 0.5 um of the schematic, because the
-# generator's body at 0.5 um falls under the 0.35 um width rule.
+# resistors. RDS is drawn at 0.52 um, not the 0.5 um of the schematic,
+# because the generator's body at 0.5 um falls under the 0.35 um width rule.
 lassign [column $x 0 {
     {res rb  0.35 400   15 pb    gp}
     {res rn  0.35 400   15 nbias gn}
@@ -819,7 +818,7 @@ set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GA
 
 set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + $CAP_ROW}]
 set x [expr {$x - $CAP_GAP}]
-set used {}
+set used [lsort -unique -real [lmap key [array names SPINE] {lindex [split $key ,] 1}]]
 foreach {name w top bottom} {
     cd2 27.5 dr   vss
     cd1 27.5 dr   vss
@@ -863,12 +862,13 @@ foreach net {nbias ena enb vr eao eaor vout vss vin} {
     set half $next
 }
 
-# Buses join the spines of bands; a riser of a device in a column joins the
-# nearest spine of its net on a link of its own.
+# Buses join the spines of bands; a riser joins the nearest spine of its
+# net on a link of its own, those of MPR first, since they need the tracks
+# just above MPA.
 set nets [lsort -unique [lmap key [array names SPINE] {lindex [split $key ,] 0}]]
+set jobs {}
 foreach net $nets {
     set xs [lsort -unique -real [lmap key [array names SPINE $net,*] {lindex [split $key ,] 1}]]
-    set risers [lmap xv $xs {expr {[info exists RISER($net,$xv)] ? $xv : [continue]}}]
     set spines [lmap xv $xs {expr {[info exists RISER($net,$xv)] ? [continue] : $xv}}]
     if {[dict exists $bus $net]} {
         link $net [dict get $bus $net] $spines [expr {$net in {vss vin vout nbias ena enb} ? 0 : {}}]
@@ -877,16 +877,24 @@ foreach net $nets {
         set y [expr {min([median [concat {*}[lmap xv $spines {set SPINE($net,$xv)}]]], $under)}]
         link $net [track $net [lindex $spines 0] [lindex $spines end] $y $under] $spines
     }
+    foreach xv $xs { if {[info exists RISER($net,$xv)]} { lappend jobs [list $RISER($net,$xv) $net $xv] } }
+}
+foreach job [lsort -real -decreasing -index 0 $jobs] {
+    lassign $job floor net xv
     set bands [lmap key [array names BAND $net,*] {expr {$BAND($key) in $covered ? [continue] : $BAND($key)}}]
-    foreach xv $risers {
-        set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
-        set ends [lsort -real [list $xv $near]]
-        set y [median $SPINE($net,$xv)]
-        if {$y > $cap_y - $CAP_DROP - 0.1} {
-            link $net [track $net {*}$ends [expr {$cap_y - $CAP_DROP - 1.0}] [expr {$cap_y - $CAP_DROP - 0.8}]] $ends
-        } else {
-            link $net [track $net {*}$ends $y] $ends
-        }
+    set deep [expr {$bands eq {}}]
+    if {$deep} { set bands [lmap key [array names BAND $net,*] {set BAND($key)}] }
+    set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
+    set ends [lsort -real [list $xv $near]]
+    set y [median $SPINE($net,$xv)]
+    if {$deep} {
+        # a spine under MPA is reached below it
+        link $net [track $net {*}$ends [expr {$mpa_y - 1.2}] [expr {$mpa_y - 1.2}]] $ends
+    } elseif {$y > $cap_y - $CAP_DROP - 0.1} {
+        link $net [track $net {*}$ends [expr {$cap_y - $CAP_DROP - 1.0}] [expr {$cap_y - $CAP_DROP - 0.8}]] $ends
+    } else {
+        set floor [expr {$floor > 1 ? $floor : -1e9}]
+        link $net [track $net {*}$ends [expr {max($y, $floor)}] 1e9 $floor] $ends
     }
 }
 
