@@ -12,8 +12,8 @@ The figures of that run are below, beside the same deck on the schematics (`sign
 | tt | 5 mA | 79.3 | 79.0 |
 | ss_cold | 0 | 73.2 | 74.9 |
 | ss_cold | 5 mA | no value | 77.3 |
-| ff_hot | 0 | 77.6 | 71.6 |
-| ff_hot | 5 mA | 78.3 | 73.2 |
+| ff_hot | 0 | 77.7 | 71.6 |
+| ff_hot | 5 mA | 78.4 | 73.2 |
 
 ## 2. Cause
 
