@@ -8,11 +8,11 @@
 * Flipped voltage follower
 * ----------------------------------------------------------------------------
 
-* pass device, 7 mA at ss_hot with VSD 0.35 V and X at 0.1 V
-* L = 0.25 rather than 0.15 keeps X below VOUT at ff_hot, 1.98 V, with only
-* Ib flowing. At L = 0.15 X would sit 0.17 V above VOUT there and M2 would
-* have no headroom. The 2 um fingers are shared with the replica.
-XMpa    vout   x      vin    vin  sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=100 ad=29 as=29.58 pd=229 ps=233.6
+* pass device, 6.5 mA (1.5 mA set current plus the 5 mA step) at ss_cold with
+* VSD 0.22 V and X at 0.15 V, 8 mA at ss_hot. L = 0.25 keeps X below VOUT at
+* ff_hot, 1.98 V, with only Ib flowing. N = 170 fingers of 2 um, one of which
+* is the replica's MPR.
+XMpa    vout   x      vin    vin  sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=170 ad=49.3 as=49.88 pd=389.3 ps=393.88
 
 * common gate, short for a low VSG so that VSET stays above 0.35 V
 XM2     d2     vset   vout   vout sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -38,16 +38,22 @@ XMfs    vset   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.7
 * ----------------------------------------------------------------------------
 * A series RC holds the small-signal impedance at X below the stability
 * bound. Its resistor is a fixed 20 kOhm in parallel with MDN, whose gate
-* sits one diode drop above DM at a current of MPA/950. MDN so conducts in
-* proportion to the pass current and is open at light load, where a low
-* resistor would only slow the loop.
+* sits one diode drop above DM at a current of MPA/950, so MDN conducts in
+* proportion to the pass current and is open at light load. MDM adds the
+* boost current to that diode, which lowers the resistor for as long as N1
+* is raised, since the boost adds gain to the loop through X.
 
 * MPA sense, W/L of 1/950 of MPA
-XMss    vg     x      vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMss    vg     x      vin    vin  sky130_fd_pr__pfet_01v8 w=0.72 l=0.5 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
 
-* diode and load-tracking resistor, 1:6, 4.5 kOhm at 1.5 mA and 2 kOhm at 5 mA
+* diode and load-tracking resistor, 1:10
 XMdg    vg     vg     dm     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdn    x      vg     dm     vss  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMdn    x      vg     dm     vss  sky130_fd_pr__nfet_01v8 w=10.2 l=0.5 nf=2 ad=1.479 as=2.958 pd=10.78 ps=21.56
+
+* boost copy into the diode, the current of MD
+XMdm    pm     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpm    pm     pm     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpo    vg     pm     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 20 kOhm at light load, set for the FVF margin without load
 XRdp    x      dm     vss    sky130_fd_pr__res_high_po w=0.35 l=20.17
@@ -55,8 +61,17 @@ XRdp    x      dm     vss    sky130_fd_pr__res_high_po w=0.35 l=20.17
 * 0.4 kOhm in series with the capacitor
 XRds    dm     dr     vss    sky130_fd_pr__res_high_po w=1.41 l=0.5
 
-* 3 pF, about five times the capacitance of X
-XCd     dr     vss    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* 8 pF in units of C_B's shape
+* With 3 pF the damping zero sat too close to the crossover at ff_hot and
+* 5 mA, and the larger MPA rang for about 100 ns after a step there.
+XCd1    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd2    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd3    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd4    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd5    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd6    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd7    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd8    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * ----------------------------------------------------------------------------
 * Droop boost
@@ -64,22 +79,26 @@ XCd     dr     vss    sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * VOUT reaches both detector gates through capacitors, so a droop raises the
 * PMOS current and lowers the NMOS current at once. N1 rests just below the
 * point where MD conducts, held there by the source follower MK, and the
-* detector then charges it in 3 to 4 ns. MD and MB carry a few uA at rest,
-* counted in Ib, so the boost adds little gain for ripple-sized signals.
+* detector then charges it within a few ns. The detector gates settle through
+* about 35 ns, so the boost acts on the edge of a droop only and is armed
+* again a few hundred ns after the soft start has moved VOUT by 1.4 V.
 
 * local PMOS bias, 0.5 uA
-XMbn    pb     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sink is gated from GN rather than NBIAS. While VOUT ramps, CC pushes
+* charge into PB that a fixed 0.5 uA sink would take microseconds to remove,
+* and GN rises with the same ramp and opens the sink.
+XMbn    pb     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp    pb     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector pull-up, 2.4 uA, which sets how fast N1 charges on a droop
 XMp     n1     gp     vin    vin  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54
-XRb     pb     gp     vss    sky130_fd_pr__res_high_po w=0.35 l=400
-XCc     vout   gp     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRb     pb     gp     vss    sky130_fd_pr__res_high_po w=0.35 l=56
+XCc     gp     vout   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * detector pull-down, 4.8 uA, twice the pull-up so that the boost rests off
 XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=400
-XCn     vout   gn     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=38
+XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * rest level of N1: the stack copies MK over a diode ten times wider than MD
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,15 +113,27 @@ XMb     x      n1     vss    vss  sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=3 ad=
 * ----------------------------------------------------------------------------
 * Overshoot clamp
 * ----------------------------------------------------------------------------
-* MCS is a narrow copy of M2 and carries about 2 uA in regulation, against a
-* 3.5 uA sink. When VOUT rises above regulation, or the EA pulls VSET down,
-* NS rises and M10 sinks the array current for as long as that lasts.
+* M10 sinks from VOUT with its gate NS driven two ways. C1 couples every fast
+* rise of VOUT onto NS, which rests just below the point where M10 conducts,
+* held there by the follower MKC. MCS, a copy of M2 on VSET, adds its current
+* above the 8 uA of MCR into NS, so the clamp holds VOUT where MCS carries
+* 8 uA for as long as excess current is forced in. C1 makes that path
+* proportional at high frequency, and the clamp loop has a single pole at
+* VOUT. MCS carries 2 to 3.5 uA at rest, 2.3 to 3.8 times below MCR.
 
-XMcs    ns     vset   vout   vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* detector and threshold, L = 0.18 for less DIBL than M2's length
+XMcs    ns     vset   vout   vout sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* clamp, 4 mA at VGS 0.8 V
-XM10    vout   ns     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* coupling, bottom plate on VOUT, and the clamp, 4.5 mA at NS 0.9 V at tt
+XC1     ns     vout   sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XM10    vout   ns     vss    vss  sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* rest level of NS: MG0 is M10 at 1/8, MKC0 runs at MKC's current density
+XMkc    vin    vkc    ns     vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMks2   vkc    pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkc0   vkc    vkc    vrest  vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg0    vrest  vrest  vss    vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * ----------------------------------------------------------------------------
 * Light-load bleed
@@ -110,14 +141,14 @@ XM10    vout   ns     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.
 * At fast corners, high VIN and no load, Ib alone leaves X within 0.1 V of
 * VOUT, M2 drops into triode and the FVF loses its loop gain. MBL then draws
 * from VOUT, so MPA carries more and X settles about 0.18 V below VOUT
-* (140 uA at ff_hot). MFX shifts X down by a body-affected VGS, which keeps
-* MBL below 0.3 uA wherever X sits at its normal level.
+* (about 140 uA at ff_hot). MFX shifts X down by a body-affected VGS, which
+* keeps MBL below 0.3 uA wherever X sits at its normal level.
 
 * level shift, wide for a small VGS at 0.5 uA
 XMfx    vin    x      gb     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMgs    gb     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bleed, 140 uA at ff_hot with X at 1.22 V
+* bleed
 XMbl    vout   gb     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * ----------------------------------------------------------------------------
@@ -131,10 +162,37 @@ XMcoff  ns     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
+* Metal1 and metal2 at 0.1 fF per um, with gate straps and crossings added.
+* The MIM bottom plates of C1, CC and CN sit on VOUT, so their plate loads
+* are not counted on NS, GP and GN.
 
+* 110 um of gate strap along MPA, 60 um to Ib, MB, MDN, MSS, MFX, MSW and the
+* comparator tap, about 20 fF, plus poly straps and crossings
 Cw_x    x      vss    30f
-Cw_vset vset   vss    5f
-Cw_n1   n1     vss    2f
+
+* M2, MCS, MFOL and MFS across the core, 60 um
+Cw_vset vset   vss    7f
+
+* MP's drain out of its n-well to MN1, MK, MD, MDM and three MB gates, 50 um
+Cw_n1   n1     vss    6f
+
+* MCS and MCR to MKC and six M10 gates, 60 um
+Cw_ns   ns     vss    6f
+
+* detector gates beside their capacitors, 30 um each
+Cw_gp   gp     vss    3f
+Cw_gn   gn     vss    3f
+
+* local bias to MP's resistor, MKS and MKS2, 40 um
+Cw_pb   pb     vss    4f
+
+* MFX to four MBL gates, 20 um
 Cw_gb   gb     vss    2f
+
+* damping diode to MDN, MSS and MPO, 30 um
+Cw_vg   vg     vss    3f
+
+* M2 to MSW, abutted
+Cw_d2   d2     vss    1f
 
 .ends ldo_ap

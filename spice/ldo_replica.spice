@@ -35,7 +35,7 @@ XMfsr   vsetr  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 * ----------------------------------------------------------------------------
 
 * RR, 117 kOhm at tt, so that MPR carries 12 + 3 uA and MPA 1.5 mA
-XRr     vr     rb     vss    sky130_fd_pr__res_high_po w=0.35 l=115.5
+XRr     vr     rb     vss    sky130_fd_pr__res_high_po w=0.35 l=237.4
 
 * ground end of RR, opened in power-down
 XMrsw   rb     ena    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

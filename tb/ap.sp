@@ -49,17 +49,20 @@ Xload  vout   0  set  bench_load
 * 600 ns with a 10 ns edge.
 Iset   0      set  PWL(0 0  100n 0  110n 0.5m  600n 0.5m  610n 0)
 
-* 4 mA forced into VOUT from 1.5 us to 3.5 us with no load, as the array
-* would give after a release
+* 4.5 mA forced into VOUT for 0.5 us with no load, as the array gives after
+* a release until the controller removes its coarse units
 Vforce vforce 0  {vdd + 1}
-Iforce vforce vout PWL(0 0  1.5u 0  1.51u 4m  3.5u 4m  3.51u 0)
+Iforce vforce vout PWL(0 0  1.5u 0  1.51u 4.5m  2u 4.5m  2.03u 0)
 
 .nodeset v(vout)=1.4 v(eao)=1.2
 
 .control
 set num_threads=1
-save vout x vap#branch
+save vout x vap#branch xdut.n1 xdut.ns xdut.gb xdut.vset
 tran 0.05n 3.6u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata ap_nodes.txt v(vout) v(x) v(xdut.n1) v(xdut.ns) v(xdut.gb) v(xdut.vset)
 
 * Idle current and levels before the step
 meas tran iq_a  avg vap#branch from=50n to=95n
@@ -90,13 +93,20 @@ echo "x_fall_ns = $&x_fall_ns"
 * Release and clamp
 meas tran vmax  max v(vout) from=600n to=1.4u
 meas tran v2    find v(vout) at=1.49u
-meas tran vclmp max v(vout) from=1.5u to=3.5u
-meas tran vhold find v(vout) at=3.49u
+meas tran vclmp max v(vout) from=1.5u to=2.03u
+meas tran vhold find v(vout) at=2u
+meas tran vlow  min v(vout) from=2u to=3.5u
+meas tran vdev1 max v(vout) from=2.5u to=3.5u
+meas tran vdev2 min v(vout) from=2.5u to=3.5u
 let ap_overshoot_mv = (vmax - v0)*1000
 let clamp_rise_mv = (vclmp - v2)*1000
 let clamp_hold_mv = (vhold - v2)*1000
+let clamp_dip_mv = (v2 - vlow)*1000
+let clamp_settle_mv = max(abs(vdev1 - v2), abs(vdev2 - v2))*1000
 echo "ap_overshoot_mv = $&ap_overshoot_mv"
 echo "clamp_rise_mv = $&clamp_rise_mv"
 echo "clamp_hold_mv = $&clamp_hold_mv"
+echo "clamp_dip_mv = $&clamp_dip_mv"
+echo "clamp_settle_mv = $&clamp_settle_mv"
 .endc
 .end

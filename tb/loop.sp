@@ -1,37 +1,34 @@
-* AP and FVF loop gains of ldo_core at a static array code
+* AP and FVF loop gains of ldo_core in the states a load step passes through
 * ----------------------------------------------------------------------------
-* loop.sp   AP loop at EAO and FVF loop at X, two states per load
+* loop.sp   AP loop at EAO and FVF loop at X, four states per load
 * ----------------------------------------------------------------------------
 * EAO is inside ldo_core and X is a single node, so nothing is cut. Currents
 * are injected at EAO, X and VOUT in turn, and for each node pair the four
 * node voltages give the impedance matrix Z. The loop gain through the first
 * node of a pair is L = -Z12*Z21/(Z11*Z22), the return ratio with both sides
-* loaded. On a circuit that can be cut, it agrees with Tian's method at the
-* cut. The AP loop uses the pair (EAO, VOUT), which holds the FVF inside it,
-* and the FVF uses (X, VOUT).
+* loaded. The AP loop uses the pair (EAO, VOUT), which holds the FVF inside
+* it, and the FVF uses (X, VOUT).
 *
-* Each load is run with MPA at its set current, the array code that brings
-* X closest to XR, and with the code at 0, MPA then carrying the whole load.
+* The states are MPA at its set current, the code at 0 with MPA carrying the
+* whole load, the droop boost engaged, and the overshoot clamp sinking the
+* array's excess current.
 
 .param iload=0
 .param code=0
 
 .include $ROOT/spice/ldo_core.spice
+.include $ROOT/spice/ldo_bias.spice
+.include $ROOT/spice/ldo_comparator.spice
+.include $ROOT/spice/ldo_array.spice
 .include $ROOT/tb/load.spice
 
 * ----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and enable
 * ----------------------------------------------------------------------------
 
 Vin    vin    0  {vdd}
 Vrefs  vrefs  0  {vref}
 Rref   vrefs  vref  10k
-
-* 1 uA into each diode, as ldo_bias gives
-Inb    vin    nbias  1u
-XMnb   nbias  nbias  0    0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ipb    pbias  0      1u
-XMpb   pbias  pbias  vin  vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Vena   ena_s  0  {vdd}
 Rena   ena_s  ena  50
@@ -112,11 +109,13 @@ Vf14   f14s  0  {vdd*(code - 16*floor(code/16) >= 15 ? 1 : 0)}
 Rf14   f14s  f14  1k
 
 * ----------------------------------------------------------------------------
-* Core, array and loads
+* Core, bias, array and loads
 * ----------------------------------------------------------------------------
 
+Xbias  vin  0  vref  ena  enb  nbias  pbias  ldo_bias
 Xcore  vin  0  vout  vref  x  xr  nbias  ena  enb  ldo_core
-Xarray vin  0  vout  c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
+Varray vout  vouta  0
+Xarray vin  0  vouta  c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 +      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14  ldo_array
 Xcmp   vin  0  xr  x  clk  up  nbias  pbias  ena  enb  ldo_comparator
 Cw_x   x    0  10f
@@ -126,24 +125,36 @@ Xload  vout 0  set  bench_load
 Iset   0    set  {iload/10}
 
 * ----------------------------------------------------------------------------
+* Boost state
+* ----------------------------------------------------------------------------
+* DC currents through the detector resistors hold both detector gates 15 mV
+* below rest, as a droop of about 20 mV does while the code catches up. In a
+* droop M2 is starved, so the extra current that MB draws is fed into X
+* rather than through M2, which in a held DC state would carry it.
+
+Igp    xcore.xap.gp  0  dc 0
+Ign    xcore.xap.gn  0  dc 0
+
+* ----------------------------------------------------------------------------
 * Injection
 * ----------------------------------------------------------------------------
 
 Io     0  vout        dc 0  ac 0
 Ie     0  xcore.eao   dc 0  ac 0
 Ix     0  x           dc 0  ac 0
+In     0  xcore.xap.ns  dc 0  ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xr vout il xcore.eao
+save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns varray#branch vin#branch
 
 * ----------------------------------------------------------------------------
 * Set-current code
 * ----------------------------------------------------------------------------
 * X rises with the code, so a bisection finds the code where X crosses XR.
-* The load at 0 needs no array, and both states are the code at 0.
+* Without load the code stays at 0.
 
 op
 set best = 0
@@ -176,81 +187,148 @@ end
 echo "set_code = $best"
 
 * ----------------------------------------------------------------------------
-* Loop gains, MPA at its set current
+* Clamp code
 * ----------------------------------------------------------------------------
+* The array current rises with the code, so a bisection finds the smallest
+* code that feeds 4.5 mA more than the load. Where the array cannot, the
+* whole array is on.
 
-alterparam code = $best
+let target = v(il) + 4.5e-3
+set target = "$&target"
+set lo = 0
+set hi = 271
+alterparam code = 271
 reset
 op
-let xs = v(x)
-let vs = v(vout)*1000
-echo "x_set_v = $&xs"
-echo "vout_set_mv = $&vs"
-
-alter @Io[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set po = $curplot
-alter @Io[acmag] = 0
-alter @Ie[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set pe = $curplot
-alter @Ie[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set px = $curplot
-alter @Ix[acmag] = 0
-
-let l = -{$po}.ze*{$pe}.zo/({$pe}.ze*{$po}.zo)
-let lx = -{$po}.zx*{$px}.zo/({$px}.zx*{$po}.zo)
-wrdata loop_set.txt real(l) imag(l)
-wrdata fvf_set.txt real(lx) imag(lx)
+let ia = -i(varray)
+if ia gt $target
+  while $hi - $lo gt 1
+    let t = floor(($lo + $hi)/2)
+    set mid = "$&t"
+    alterparam code = $mid
+    reset
+    op
+    let ia = -i(varray)
+    if ia lt $target
+      set lo = $mid
+    else
+      set hi = $mid
+    end
+  end
+end
+set clamp = $hi
+echo "clamp_code = $clamp"
 
 * ----------------------------------------------------------------------------
-* Loop gains, code at 0
+* Detector resistances
 * ----------------------------------------------------------------------------
 
 alterparam code = 0
 reset
 op
-let xf = v(x)
-let vf = v(vout)*1000
-echo "x_full_v = $&xf"
-echo "vout_full_mv = $&vf"
+let gp0 = v(xcore.xap.gp)
+let gn0 = v(xcore.xap.gn)
+let iin0 = -i(vin)
+set gp0 = "$&gp0"
+set gn0 = "$&gn0"
+set iin0 = "$&iin0"
+alter @Igp[dc] = 1e-8
+alter @Ign[dc] = 1e-8
+op
+let igp = 0.015e-8/($gp0 - v(xcore.xap.gp))
+let ign = 0.015e-8/($gn0 - v(xcore.xap.gn))
+set igp = "$&igp"
+set ign = "$&ign"
+echo "boost_igp_na = $igp"
 
-alter @Io[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set po = $curplot
-alter @Io[acmag] = 0
-alter @Ie[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set pe = $curplot
-alter @Ie[acmag] = 0
-alter @Ix[acmag] = 1
-ac dec 40 1k 10G
-let ze = v(xcore.eao)
-let zo = v(vout)
-let zx = v(x)
-set px = $curplot
-alter @Ix[acmag] = 0
+* ----------------------------------------------------------------------------
+* Loop gains in each state
+* ----------------------------------------------------------------------------
+* Each pass sets the state, then runs three injections. In the clamp state
+* MPA is cut off, so the fast loop closes through NS rather than X.
 
-let l = -{$po}.ze*{$pe}.zo/({$pe}.ze*{$po}.zo)
-let lx = -{$po}.zx*{$px}.zo/({$px}.zx*{$po}.zo)
-wrdata loop_full.txt real(l) imag(l)
-wrdata fvf_full.txt real(lx) imag(lx)
+foreach k 1 2 3 4
+  alter @Igp[dc] = 0
+  alter @Ign[dc] = 0
+  alter @Ix[dc] = 0
+  if $k eq 1
+    set state = set
+    alterparam code = $best
+  end
+  if $k eq 2
+    set state = full
+    alterparam code = 0
+  end
+  if $k eq 3
+    set state = boost
+    alterparam code = 0
+  end
+  if $k eq 4
+    set state = clamp
+    alterparam code = $clamp
+  end
+  reset
+  if $k eq 3
+    alter @Igp[dc] = $igp
+    alter @Ign[dc] = $ign
+    op
+    let iboost = -i(vin) - $iin0
+    set iboost = "$&iboost"
+    alter @Ix[dc] = $iboost
+  end
+  op
+  let xs = v(x)
+  let vs = v(vout)*1000
+  let n1s = v(xcore.xap.n1)
+  let nss = v(xcore.xap.ns)
+  let ias = -i(varray)*1000
+  echo "x_v_$state = $&xs"
+  echo "vout_mv_$state = $&vs"
+  echo "n1_v_$state = $&n1s"
+  echo "ns_v_$state = $&nss"
+  echo "array_ma_$state = $&ias"
+
+  alter @Io[acmag] = 1
+  ac dec 40 1k 10G
+  let ze = v(xcore.eao)
+  let zo = v(vout)
+  let zx = v(x)
+  set po = $curplot
+  alter @Io[acmag] = 0
+  alter @Ie[acmag] = 1
+  ac dec 40 1k 10G
+  let ze = v(xcore.eao)
+  let zo = v(vout)
+  let zx = v(x)
+  set pe = $curplot
+  alter @Ie[acmag] = 0
+  alter @Ix[acmag] = 1
+  ac dec 40 1k 10G
+  let ze = v(xcore.eao)
+  let zo = v(vout)
+  let zx = v(x)
+  set px = $curplot
+  alter @Ix[acmag] = 0
+
+  let l = -{$po}.ze*{$pe}.zo/({$pe}.ze*{$po}.zo)
+  let lx = -{$po}.zx*{$px}.zo/({$px}.zx*{$po}.zo)
+  wrdata loop_{$state}.txt real(l) imag(l)
+  if $k eq 4
+    alter @In[acmag] = 1
+    ac dec 40 1k 10G
+    let zn = v(xcore.xap.ns)
+    let zo = v(vout)
+    set pn = $curplot
+    alter @In[acmag] = 0
+    alter @Io[acmag] = 1
+    ac dec 40 1k 10G
+    let zn = v(xcore.xap.ns)
+    let zo = v(vout)
+    set po = $curplot
+    alter @Io[acmag] = 0
+    let lx = -{$po}.zn*{$pn}.zo/({$pn}.zn*{$po}.zo)
+  end
+  wrdata fvf_{$state}.txt real(lx) imag(lx)
+end
 .endc
 .end
