@@ -114,26 +114,31 @@ XMb     x      n1     vss    vss  sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=3 ad=
 * Overshoot clamp
 * ----------------------------------------------------------------------------
 * M10 sinks from VOUT with its gate NS driven two ways. C1 couples every fast
-* rise of VOUT onto NS, which rests just below the point where M10 conducts,
-* held there by the follower MKC. MCS, a copy of M2 on VSET, adds its current
-* above the 8 uA of MCR into NS, so the clamp holds VOUT where MCS carries
-* 8 uA for as long as excess current is forced in. C1 makes that path
+* rise of VOUT onto NS, which rests below the point where M10 conducts, held
+* there by the follower MKC. MCS, a copy of M2 on VSET, adds its current
+* above the 16 uA of MCR into NS, so the clamp holds VOUT where MCS carries
+* 16 uA for as long as excess current is forced in. C1 makes that path
 * proportional at high frequency, and the clamp loop has a single pole at
-* VOUT. MCS carries 2 to 3.5 uA at rest, 2.3 to 3.8 times below MCR.
+* VOUT. MCS carries 4 to 7 uA at rest, 2.3 to 3.8 times below MCR, and
+* because MCS sits on VSET, the EA cannot wind VSET down by more than about
+* the clamp's offset while it holds.
 
 * detector and threshold, L = 0.18 for less DIBL than M2's length
-XMcs    ns     vset   vout   vout sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMcs    ns     vset   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * coupling, bottom plate on VOUT, and the clamp, 4.5 mA at NS 0.9 V at tt
-XC1     ns     vout   sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XM10    vout   ns     vss    vss  sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XC1     ns     vout   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XM10    vout   ns     vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=0.18 nf=8 ad=13.92 as=17.4 pd=97.16 ps=121.45
 
-* rest level of NS: MG0 is M10 at 1/8, MKC0 runs at MKC's current density
-XMkc    vin    vkc    ns     vss  sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* rest level of NS, about 0.1 V below MG0, which copies M10 at 1/6
+* The follower runs at 16 times the density of MKC0, so M10 rests near 1 uA.
+* M10 sees 1.4 V of drain while MG0 sees its own VGS, and the difference in
+* DIBL raises M10's rest current about threefold at ff_hot.
+XMkc    vin    vkc    ns     vss  sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XMks2   vkc    pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkc0   vkc    vkc    vrest  vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg0    vrest  vrest  vss    vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMkc0   vkc    vkc    vrest  vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMg0    vrest  vrest  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * ----------------------------------------------------------------------------
 * Light-load bleed
@@ -176,8 +181,8 @@ Cw_vset vset   vss    7f
 * MP's drain out of its n-well to MN1, MK, MD, MDM and three MB gates, 50 um
 Cw_n1   n1     vss    6f
 
-* MCS and MCR to MKC and six M10 gates, 60 um
-Cw_ns   ns     vss    6f
+* MCS and MCR to MKC and eight M10 gates, 70 um
+Cw_ns   ns     vss    7f
 
 * detector gates beside their capacitors, 30 um each
 Cw_gp   gp     vss    3f

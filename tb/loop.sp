@@ -10,8 +10,8 @@
 * it, and the FVF uses (X, VOUT).
 *
 * The states are MPA at its set current, the code at 0 with MPA carrying the
-* whole load, the droop boost engaged, and the overshoot clamp sinking the
-* array's excess current.
+* whole load, the droop boost engaged with the code at 0, and the overshoot
+* clamp sinking 4.5 mA of array current above the load.
 
 .param iload=0
 .param code=0
@@ -239,7 +239,6 @@ let igp = 0.015e-8/($gp0 - v(xcore.xap.gp))
 let ign = 0.015e-8/($gn0 - v(xcore.xap.gn))
 set igp = "$&igp"
 set ign = "$&ign"
-echo "boost_igp_na = $igp"
 
 * ----------------------------------------------------------------------------
 * Loop gains in each state

@@ -9,21 +9,17 @@
 * that can be cut, it agrees with Tian's method at the cut.
 
 .include $ROOT/spice/ldo_core.spice
+.include $ROOT/spice/ldo_bias.spice
+.include $ROOT/spice/ldo_comparator.spice
 .include $ROOT/tb/load.spice
 
 * ----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and enable
 * ----------------------------------------------------------------------------
 
 Vin    vin    0  {vdd}
 Vrefs  vrefs  0  {vref}
 Rref   vrefs  vref  10k
-
-* 1 uA into each diode, as ldo_bias gives
-Inb    vin    nbias  1u
-XMnb   nbias  nbias  0    0    sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ipb    pbias  0      1u
-XMpb   pbias  pbias  vin  vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Vena   ena_s  0  {vdd}
 Rena   ena_s  ena  50
@@ -33,9 +29,10 @@ Vclk   clk_s  0  0
 Rclk   clk_s  clk  50
 
 * ----------------------------------------------------------------------------
-* Core and its loads
+* Core, bias and loads
 * ----------------------------------------------------------------------------
 
+Xbias  vin  0  vref  ena  enb  nbias  pbias  ldo_bias
 Xcore  vin  0  vout  vref  x  xr  nbias  ena  enb  ldo_core
 Xcmp   vin  0  xr  x  clk  up  nbias  pbias  ena  enb  ldo_comparator
 Cw_x   x    0  10f
