@@ -145,11 +145,12 @@ XMg0    vrest  vrest  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=2 ad=2.
 * ----------------------------------------------------------------------------
 * While the clamp holds VOUT above VREF, the EA pulls EAO down at its full
 * slew, and VOUT drops by that much once the clamp lets go. MW1 copies M10 at
-* about 1/800 and returns the copy into EAO, which cuts the wind-down by more
-* than half. MWL caps the copy at 4 uA, below the EA's 5.5 uA tail at every
-* corner, so the copy can never drive EAO up.
+* 1/48 and MWL caps the copy at 4 uA, so from about 0.2 mA of clamp current
+* on a fixed 4 uA returns into EAO, which cuts the wind-down by more than
+* half. The cap sits below the EA's 5.5 uA tail at every corner, so the copy
+* can never drive EAO up, and a saturated copy adds no gain to either loop.
 
-XMw1    w1     ns     wl     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMw1    w1     ns     wl     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMwl    wl     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMw2    w1     w1     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMw3    eao    w1     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
