@@ -58,11 +58,8 @@ Iforce vforce vout PWL(0 0  1.5u 0  1.51u 4.5m  2u 4.5m  2.03u 0)
 
 .control
 set num_threads=1
-save vout x vap#branch xdut.n1 xdut.ns xdut.gb xdut.vset
+save vout x vap#branch
 tran 0.05n 3.6u 0 0.5n
-set wr_singlescale
-set wr_vecnames
-wrdata ap_nodes.txt v(vout) v(x) v(xdut.n1) v(xdut.ns) v(xdut.gb) v(xdut.vset)
 
 * Idle current and levels before the step
 meas tran iq_a  avg vap#branch from=50n to=95n
@@ -91,6 +88,8 @@ let x_fall_ns = (tx - 100n)*1e9
 echo "x_fall_ns = $&x_fall_ns"
 
 * Release and clamp
+* The forced current starts the release at 1.5 us. Settle is the largest
+* deviation from the level before it, from 1 us after it to the end.
 meas tran vmax  max v(vout) from=600n to=1.4u
 meas tran v2    find v(vout) at=1.49u
 meas tran vclmp max v(vout) from=1.5u to=2.03u

@@ -11,10 +11,11 @@
 *
 * The states are MPA at its set current, the code at 0 with MPA carrying the
 * whole load, the droop boost engaged with the code at 0, and the overshoot
-* clamp sinking 4.5 mA of array current above the load.
+* clamp sinking 4.5 mA of array current without load, as after a release.
 
 .param iload=0
 .param code=0
+.param loaded=1
 
 .include $ROOT/spice/ldo_core.spice
 .include $ROOT/spice/ldo_bias.spice
@@ -122,7 +123,7 @@ Cw_x   x    0  10f
 Cw_xr  xr   0  10f
 
 Xload  vout 0  set  bench_load
-Iset   0    set  {iload/10}
+Iset   0    set  {loaded*iload/10}
 
 * ----------------------------------------------------------------------------
 * Boost state
@@ -189,19 +190,18 @@ echo "set_code = $best"
 * ----------------------------------------------------------------------------
 * Clamp code
 * ----------------------------------------------------------------------------
-* The array current rises with the code, so a bisection finds the smallest
-* code that feeds 4.5 mA more than the load. Where the array cannot, the
-* whole array is on.
+* The clamp conducts after a release, so its state is taken without load at
+* either load setting. The array current rises with the code, so a
+* bisection finds the smallest code that feeds 4.5 mA.
 
-let target = v(il) + 4.5e-3
-set target = "$&target"
+alterparam loaded = 0
 set lo = 0
 set hi = 271
 alterparam code = 271
 reset
 op
 let ia = -i(varray)
-if ia gt $target
+if ia gt 4.5e-3
   while $hi - $lo gt 1
     let t = floor(($lo + $hi)/2)
     set mid = "$&t"
@@ -209,7 +209,7 @@ if ia gt $target
     reset
     op
     let ia = -i(varray)
-    if ia lt $target
+    if ia lt 4.5e-3
       set lo = $mid
     else
       set hi = $mid
@@ -224,6 +224,7 @@ echo "clamp_code = $clamp"
 * ----------------------------------------------------------------------------
 
 alterparam code = 0
+alterparam loaded = 1
 reset
 op
 let gp0 = v(xcore.xap.gp)
@@ -244,12 +245,17 @@ set ign = "$&ign"
 * Loop gains in each state
 * ----------------------------------------------------------------------------
 * Each pass sets the state, then runs three injections. In the clamp state
-* MPA is cut off, so the fast loop closes through NS rather than X.
+* MPA is cut off and the fast loop closes through NS rather than X. The EA
+* there sits where the hold-off's 4 uA balances it, about 70 mV above VREF,
+* and its loop gain stays below one, so that state has no AP figure. Its NS
+* loop is swept from 300 kHz, above where the EA and the clamp's integrator
+* share control of VOUT.
 
 foreach k 1 2 3 4
   alter @Igp[dc] = 0
   alter @Ign[dc] = 0
   alter @Ix[dc] = 0
+  alterparam loaded = 1
   if $k eq 1
     set state = set
     alterparam code = $best
@@ -265,6 +271,7 @@ foreach k 1 2 3 4
   if $k eq 4
     set state = clamp
     alterparam code = $clamp
+    alterparam loaded = 0
   end
   reset
   if $k eq 3
@@ -287,47 +294,49 @@ foreach k 1 2 3 4
   echo "ns_v_$state = $&nss"
   echo "array_ma_$state = $&ias"
 
-  alter @Io[acmag] = 1
-  ac dec 40 1k 10G
-  let ze = v(xcore.eao)
-  let zo = v(vout)
-  let zx = v(x)
-  set po = $curplot
-  alter @Io[acmag] = 0
-  alter @Ie[acmag] = 1
-  ac dec 40 1k 10G
-  let ze = v(xcore.eao)
-  let zo = v(vout)
-  let zx = v(x)
-  set pe = $curplot
-  alter @Ie[acmag] = 0
-  alter @Ix[acmag] = 1
-  ac dec 40 1k 10G
-  let ze = v(xcore.eao)
-  let zo = v(vout)
-  let zx = v(x)
-  set px = $curplot
-  alter @Ix[acmag] = 0
-
-  let l = -{$po}.ze*{$pe}.zo/({$pe}.ze*{$po}.zo)
-  let lx = -{$po}.zx*{$px}.zo/({$px}.zx*{$po}.zo)
-  wrdata loop_{$state}.txt real(l) imag(l)
-  if $k eq 4
-    alter @In[acmag] = 1
+  if $k lt 4
+    alter @Io[acmag] = 1
     ac dec 40 1k 10G
+    let ze = v(xcore.eao)
+    let zo = v(vout)
+    let zx = v(x)
+    set po = $curplot
+    alter @Io[acmag] = 0
+    alter @Ie[acmag] = 1
+    ac dec 40 1k 10G
+    let ze = v(xcore.eao)
+    let zo = v(vout)
+    let zx = v(x)
+    set pe = $curplot
+    alter @Ie[acmag] = 0
+    alter @Ix[acmag] = 1
+    ac dec 40 1k 10G
+    let ze = v(xcore.eao)
+    let zo = v(vout)
+    let zx = v(x)
+    set px = $curplot
+    alter @Ix[acmag] = 0
+
+    let l = -{$po}.ze*{$pe}.zo/({$pe}.ze*{$po}.zo)
+    let lx = -{$po}.zx*{$px}.zo/({$px}.zx*{$po}.zo)
+    wrdata loop_{$state}.txt real(l) imag(l)
+    wrdata fvf_{$state}.txt real(lx) imag(lx)
+  else
+    alter @In[acmag] = 1
+    ac dec 40 300k 10G
     let zn = v(xcore.xap.ns)
     let zo = v(vout)
     set pn = $curplot
     alter @In[acmag] = 0
     alter @Io[acmag] = 1
-    ac dec 40 1k 10G
+    ac dec 40 300k 10G
     let zn = v(xcore.xap.ns)
     let zo = v(vout)
     set po = $curplot
     alter @Io[acmag] = 0
-    let lx = -{$po}.zn*{$pn}.zo/({$pn}.zn*{$po}.zo)
+    let lc = -{$po}.zn*{$pn}.zo/({$pn}.zn*{$po}.zo)
+    wrdata fvf_{$state}.txt real(lc) imag(lc)
   end
-  wrdata fvf_{$state}.txt real(lx) imag(lx)
 end
 .endc
 .end

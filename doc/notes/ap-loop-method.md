@@ -15,3 +15,7 @@ On an FVF with ideal bias that can be cut at X (tt, 1.5 mA, 2 pF damping), Tian'
 ## 3. Limits
 
 The pair (X, VOUT) also carries the path through the EA, so below the AP crossover the FVF figure includes the AP loop. A loop whose gain stays below one at every frequency has no margin, and figures.py then refuses the table. Before the light-load bleed was added this happened at ff_hot without load, where M2 sat in triode and the clamp held VOUT. Both figures are now measured at every corner and load.
+
+## 4. States and bias
+
+tb/loop.sp takes nbias and pbias from ldo_bias and includes ldo_bias, ldo_comparator, ldo_array and the bench load beside ldo_core. At each load it runs four states: MPA at its set current, the code at 0, the boost engaged with the code at 0, and the clamp sinking 4.5 mA of array current above the load. In the clamp state MPA is cut off, so the fast loop is taken through the pair (NS, VOUT) instead of (X, VOUT). The boost state has its own figure, fvf_boost_margin_deg.

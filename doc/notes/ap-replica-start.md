@@ -36,3 +36,7 @@ The replica FVF has no bench of its own. The two-port method of tb/replica_loop.
 | ff_hot  | 0.660     | 55.05                |
 
 With five mismatch samples, replica_margin spans 54.7 to 55.7 degrees at ff_hot. load_step shows no code movement before the first step at any corner, and its light-load ripple is 0.05 to 0.34 mVpp.
+
+## 5. Later values
+
+With MPA at 170 fingers RR is 237.4 um, so MPR carries 8.1 to 10.1 uA over the corners. tb/replica_loop.sp now takes its bias from ldo_bias, and gives REPLICA_RESULT.

@@ -35,3 +35,7 @@ The whole circuit with the final ldo_ap, ldo_replica and ldo_core gives the figu
 | ff_hot  | 88.6          | 78.9                | 88.6                  |
 
 After the step, with the code still at 0, VOUT sits 30 to 35 mV low at ss_cold and ss_hot for about 350 ns because X is at its floor. That level is well above the first dip, so the undershoot figure does not depend on it.
+
+## 5. Later change
+
+MPA now has 170 fingers of 2 um, for the smallest dropout (see the note on the pass device), and the detector gates settle through about 35 ns (see the note on arming after the soft start). The detector currents of attempt 2 are unchanged.

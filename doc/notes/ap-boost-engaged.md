@@ -1,0 +1,33 @@
+# ap-boost-engaged: FVF margin while the droop boost conducts
+
+## 1. Failure
+
+tb/loop.sp holds the boost engaged by DC currents through the detector resistors that put both detector gates 15 mV below rest, the displacement that ap_wake showed 30 to 50 ns after the wake-up step at ff_hot. The extra current that MB then draws is fed into X, as the damping capacitor does in a real droop, so that M2 stays at its rest current. In that state the FVF margin falls below 45 degrees at ff_hot, while every other corner keeps 55 degrees or more. The table below gives fvf_boost_margin_deg (loop, schematic) for the kept design.
+
+| Corner  | 0 mA | 5 mA |
+|---------|------|------|
+| tt      | BOOST_TT0 | BOOST_TT5 |
+| ss_cold | BOOST_SSC0 | BOOST_SSC5 |
+| ss_hot  | BOOST_SSH0 | BOOST_SSH5 |
+| ff_hot  | BOOST_FFH0 | BOOST_FFH5 |
+
+In the transient the state is short. After the wake-up step at ff_hot, ap_wake shows a ring of about 3 mVpp near 90 MHz that dies within about 60 ns, as the detector gates settle and N1 falls back. The first circuit, whose detector gates settled through about 1 us, rang at 20 mVpp for 150 ns there.
+
+## 2. Cause
+
+Once MD conducts, the boost adds a transconductance from VOUT to X of 30 times the detector's, several times that of M2. The FVF crossover at ff_hot and 5 mA rises from about 45 MHz to 80 to 90 MHz, where X and the output phase have little left. The boost must pull X down by 0.3 to 0.7 V within a few ns, so its large-signal gain cannot be lowered much without raising the undershoot.
+
+## 3. Attempts
+
+The attempts below were judged on the boost state of tb/loop.sp at ff_hot with 5 mA, on tb/ap.sp and on ap_wake. Some ran on earlier pass-device sizes, as noted.
+
+| Attempt | Change | Boost margin at ff_hot, 5 mA | Cost |
+|---------|--------|------------------------------|------|
+| 1 | detector pull-down at 4 times the pull-up, so the boost rests further off (MPA 360/0.25) | 58.2 degrees at a 15 mV displacement, 41.3 at 30 mV | undershoot 149.7 mV at ss_hot (tb/ap.sp) |
+| 1a | pull-down at 3 times the pull-up (MPA 260/0.18) | no better at 30 mV | the step after a release undershot 155 mV at tt (ap_wake) |
+| 2 | MB behind a cascode that caps it near 300 uA | 13.1 degrees | undershoot 182.7 mV at ss_hot (tb/ap.sp), 207 mV at tt (ap_wake) |
+| 3 | MB fed through a PMOS from X whose gate holds X's level before the droop, so the boost stops once X has fallen | not run | X stopped 0.2 V short at ss_hot and VOUT fell by 1.32 V (tb/ap.sp) |
+| 4 | damping of X lowered while N1 is raised, by feeding MD's current into MDN's diode (kept) | 15.7 degrees at 1:1, 22.2 at 12:1 | 12:1 raised the undershoot to 117 mV at tt and 125 mV at ss_hot (tb/ap.sp) |
+| 5 | MDN at 1:20 with 8 pF of damping | 26.8 degrees | undershoot 117 mV at tt (tb/ap.sp) against 102 |
+
+Attempt 4 at 1:1 was kept. The row fvf_boost_margin stays pending with BOOST_FFH5 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.
