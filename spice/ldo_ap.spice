@@ -103,7 +103,7 @@ XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * rest level of N1: the stack copies MK over a diode ten times wider than MD
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMkr    vk     vk     vkm    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.98 ps=9.98
+XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96
 XMk     vin    vk     n1     vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=2.784 as=1.392 pd=20.36 ps=10.18
 
 * pull-down mirror, 1:30 for up to 200 uA
@@ -160,8 +160,8 @@ XMw3    eao    w1     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.5
 * ----------------------------------------------------------------------------
 * At fast corners, high VIN and no load, Ib alone leaves X within 0.1 V of
 * VOUT, M2 drops into triode and the FVF loses its loop gain. MBL then draws
-* from VOUT, so MPA carries more and X settles about 0.18 V below VOUT
-* (about 140 uA at ff_hot). MFX shifts X down by a body-affected VGS, which
+* from VOUT, so MPA carries more and X settles about 0.15 V below VOUT
+* (about 160 uA at ff_hot). MFX shifts X down by a body-affected VGS, which
 * keeps MBL below 0.3 uA wherever X sits at its normal level.
 
 * level shift, wide for a small VGS at 0.5 uA

@@ -249,7 +249,7 @@ set ign = "$&ign"
 * there sits where the hold-off's 4 uA balances it, about 70 mV above VREF,
 * and its loop gain stays below one, so that state has no AP figure. Its NS
 * loop is swept from 300 kHz, above where the EA and the clamp's integrator
-* share control of VOUT.
+* share control of VOUT. The boost state's two loops have their own figure.
 
 foreach k 1 2 3 4
   alter @Igp[dc] = 0

@@ -2,14 +2,14 @@
 
 ## 1. Failure
 
-tb/loop.sp holds the boost engaged by DC currents through the detector resistors that put both detector gates 15 mV below rest, the displacement that ap_wake showed 30 to 50 ns after the wake-up step at ff_hot. The extra current that MB then draws is fed into X, as the damping capacitor does in a real droop, so that M2 stays at its rest current. In that state the FVF margin falls below 45 degrees at ff_hot, while every other corner keeps 55 degrees or more. The table below gives fvf_boost_margin_deg (loop, schematic) for the kept design.
+tb/loop.sp holds the boost engaged by DC currents through the detector resistors that put both detector gates 15 mV below rest, the displacement that ap_wake showed 30 to 50 ns after the wake-up step at ff_hot. The extra current that MB then draws is fed into X, as the damping capacitor does in a real droop, so that M2 stays at its rest current. In that state the FVF margin falls below 45 degrees at ff_hot, while every other corner keeps 55 degrees or more. The table below gives boost_margin_deg (loop, schematic) for the kept design.
 
 | Corner  | 0 mA | 5 mA |
 |---------|------|------|
-| tt      | BOOST_TT0 | BOOST_TT5 |
-| ss_cold | BOOST_SSC0 | BOOST_SSC5 |
-| ss_hot  | BOOST_SSH0 | BOOST_SSH5 |
-| ff_hot  | BOOST_FFH0 | BOOST_FFH5 |
+| tt      | 85.8 | 55.6 |
+| ss_cold | 65.2 | 96.8 |
+| ss_hot  | 81.1 | 107.2 |
+| ff_hot  | 26.9 | 12.1 |
 
 In the transient the state is short. After the wake-up step at ff_hot, ap_wake shows a ring of about 3 mVpp near 90 MHz that dies within about 60 ns, as the detector gates settle and N1 falls back. The first circuit, whose detector gates settled through about 1 us, rang at 20 mVpp for 150 ns there.
 
@@ -30,4 +30,4 @@ The attempts below were judged on the boost state of tb/loop.sp at ff_hot with 5
 | 4 | damping of X lowered while N1 is raised, by feeding MD's current into MDN's diode (kept) | 15.7 degrees at 1:1, 22.2 at 12:1 | 12:1 raised the undershoot to 117 mV at tt and 125 mV at ss_hot (tb/ap.sp) |
 | 5 | MDN at 1:20 with 8 pF of damping | 26.8 degrees | undershoot 117 mV at tt (tb/ap.sp) against 102 |
 
-Attempt 4 at 1:1 was kept. The row fvf_boost_margin stays pending with BOOST_FFH5 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.
+Attempt 4 at 1:1 was kept. The row boost_margin stays pending with 12.1 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.

@@ -18,4 +18,4 @@ The pair (X, VOUT) also carries the path through the EA, so below the AP crossov
 
 ## 4. States and bias
 
-tb/loop.sp takes nbias and pbias from ldo_bias and includes ldo_bias, ldo_comparator, ldo_array and the bench load beside ldo_core. At each load it runs four states: MPA at its set current, the code at 0, the boost engaged with the code at 0, and the clamp sinking 4.5 mA of array current above the load. In the clamp state MPA is cut off, so the fast loop is taken through the pair (NS, VOUT) instead of (X, VOUT). The boost state has its own figure, fvf_boost_margin_deg.
+tb/loop.sp takes nbias and pbias from ldo_bias and includes ldo_bias, ldo_comparator, ldo_array and the bench load beside ldo_core. At each load it runs four states: MPA at its set current, the code at 0, the boost engaged with the code at 0, and the clamp sinking 4.5 mA of array current without load, as after a release. In the clamp state MPA is cut off, so the fast loop is taken through the pair (NS, VOUT) instead of (X, VOUT). The boost state has its own figure, boost_margin_deg.
