@@ -2,14 +2,16 @@
 
 ## 1. Failure
 
-tb/loop.sp holds the boost engaged by DC currents through the detector resistors that put both detector gates 15 mV below rest, the displacement that ap_wake showed 30 to 50 ns after the wake-up step at ff_hot. The extra current that MB then draws is fed into X, as the damping capacitor does in a real droop, so that M2 stays at its rest current. In that state the FVF margin falls below 45 degrees at ff_hot, while every other corner keeps 55 degrees or more. The table below gives boost_margin_deg (loop, schematic) for the kept design.
+tb/loop.sp holds the boost engaged by DC currents through the detector resistors that put both detector gates 15 mV below rest, the displacement that ap_wake showed 30 to 50 ns after the wake-up step at ff_hot. The extra current that MB then draws is fed into X, as the damping capacitor does in a real droop, so that M2 stays at its rest current. In that state the FVF margin falls below 45 degrees at ff_hot, while every other corner keeps 60 degrees or more. The table below gives boost_margin_deg (loop, schematic) for the kept design.
 
 | Corner  | 0 mA | 5 mA |
 |---------|------|------|
-| tt      | 85.8 | 55.6 |
-| ss_cold | 65.2 | 96.8 |
-| ss_hot  | 81.1 | 107.2 |
-| ff_hot  | 26.9 | 12.1 |
+| tt      | 63.7 | 63.4 |
+| ss_cold | 62.5 | 78.6 |
+| ss_hot  | 68.0 | 73.7 |
+| ff_hot  | 23.1 | 14.7 |
+
+The figure is the smaller of the AP and FVF margins in that state, and at ff_hot it is the FVF loop's. Over 20 mismatch samples at ff_hot with 5 mA the FVF loop's boost margin spanned -15.8 to 57.7 degrees, so a few samples are unstable while the boost is held engaged.
 
 In the transient the state is short. After the wake-up step at ff_hot, ap_wake shows a ring of about 3 mVpp near 90 MHz that dies within about 60 ns, as the detector gates settle and N1 falls back. The first circuit, whose detector gates settled through about 1 us, rang at 20 mVpp for 150 ns there.
 
@@ -30,4 +32,4 @@ The attempts below were judged on the boost state of tb/loop.sp at ff_hot with 5
 | 4 | damping of X lowered while N1 is raised, by feeding MD's current into MDN's diode (kept) | 15.7 degrees at 1:1, 22.2 at 12:1 | 12:1 raised the undershoot to 117 mV at tt and 125 mV at ss_hot (tb/ap.sp) |
 | 5 | MDN at 1:20 with 8 pF of damping | 26.8 degrees | undershoot 117 mV at tt (tb/ap.sp) against 102 |
 
-Attempt 4 at 1:1 was kept. The row boost_margin stays pending with 12.1 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.
+Attempt 4 at 1:1 was kept. MDR was later widened to 8.4 um for the FVF margin under mismatch (see the note on the boost and mismatch), which also lowers N1's rest level. The row boost_margin stays pending with 14.7 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.

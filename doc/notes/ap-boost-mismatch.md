@@ -20,3 +20,15 @@ Each attempt was judged on the worst sample (seed 4) and on the nominal corners.
 | MDN 1:8 | 45.1 | 49.9 | 48.0 | |
 
 MDN at 1:6 was kept, which gives the damping resistor about 4.5 kOhm at 1.5 mA and 2 kOhm at 5 mA at tt. Over five samples fvf_margin then spans 43.5 to 54.1 degrees at ff_hot with 5 mA and 47.9 to 52.6 degrees at ss_cold without load. The nominal figures are all 49.5 degrees or more. The sign-off rows are taken at the nominal corners, and the spread under mismatch is recorded here, not met by every sample.
+
+## 4. Later values
+
+With MPA at 170 fingers, MDN at 1:10 and 8 pF of damping, the FVF margin at ff_hot with 5 mA fell to 40.4 degrees in the worst of 20 mismatch samples with MDR at 4.2 um. MDR at 8.4 um, the "MB rest halved" row above, was then kept, at a cost of 6 mV of undershoot at ss_hot on tb/ap.sp. tb/loop.sp over 20 samples then gave the ranges below (schematic, the boost state apart, which the note on the engaged boost covers).
+
+| Corner, load | fvf_margin_deg | phase_margin_deg |
+|--------------|----------------|------------------|
+| ff_hot, 5 mA | 51.6 to 72.4   | 66.2 to 82.5     |
+| ff_hot, 0 mA | 68.7 to 81.3   | 71.2 to 80.1     |
+| ss_cold, 0 mA | 49.0 to 58.4  | 64.8 to 74.6     |
+
+ss_cold with 5 mA was run over 20 samples with MDR at 4.2 um only, and gave 77.2 to 86.1 degrees of FVF margin and 69.0 to 77.7 degrees of AP margin.

@@ -31,3 +31,16 @@ A larger MPA raises the FVF crossover at ff_hot and 5 mA, and the first sizes ra
 | 7 | 340/0.25 | MDN 1:20, Cd 8 pF | 6.5 mV | 69.8 |
 
 Attempt 6 was kept. Attempt 7 rings less but the 0 to 5 mA step from rest undershot 117 mV at tt on tb/ap.sp against 102 mV. The damping capacitor grew from 3 to 8 pF, in eight units of C_B's 22.5 um shape, which also removes the 39 um capacitor that the kit generator could not draw. L = 0.18 was dropped because its lower threshold at ff_hot raised X without load and the FVF rang far more.
+
+## 4. Supply rejection
+
+The damping capacitor loads X at 1 MHz, where 8 pF is about 20 kOhm, and so lowers the FVF's gain against supply ripple there. psr at ss_hot (5 mA, 1 MHz) moved from -10.1 dB in the first circuit to -5.5 dB. The table below gives the figure with fewer damping units, all else as kept.
+
+| Damping | psr at ss_hot | Other result |
+|---------|---------------|--------------|
+| 8 pF (kept) | -5.5 dB | fvf_margin 49.0 to 58.4 degrees at ss_cold without load, 20 samples |
+| 5 pF | -9.0 dB | |
+| 4 pF | -10.5 dB | fvf_margin 36.0 to 49.6 degrees at ss_cold without load, 20 samples |
+| 3 pF | -12.3 dB | |
+
+The row psr is a stretch row and gates nothing, while fvf_margin is bound, so 8 pF was kept.
