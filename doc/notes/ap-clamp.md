@@ -26,11 +26,11 @@ The table below gives the kept clamp on tb/ap.sp (schematic). Rise is the peak a
 
 | Corner  | clamp_rise_mv | clamp_hold_mv | clamp_settle_mv |
 |---------|---------------|---------------|-----------------|
-| tt      | 332.3 | 114.5 | 13.7 |
-| ss_cold | 295.5 | 92.8 | 7.8 |
-| ss_hot  | 384.7 | 134.5 | 18.9 |
-| ff_hot  | 295.6 | 95.3 | 7.7 |
+| tt      | 335.5 | 117.2 | 14.9 |
+| ss_cold | 296.5 | 93.5 | 7.8 |
+| ss_hot  | 387.5 | 137.1 | 21.7 |
+| ff_hot  | 305.9 | 104.3 | 8.3 |
 
 ## 4. Rest under mismatch
 
-tb/ap_rest.sp holds ldo_core with ldo_bias, ldo_comparator, ldo_array at code 0 and the bench load at 0 mA, and takes the average of M10's current and of the supply current over the last 0.5 us of a 1.5 us transient. Over 20 samples at tt and at ff_hot, the clamp carried 0.28 to 0.96 uA at tt and 0.83 to 3.23 uA at ff_hot, and the analog section drew 80.3 to 97.7 uA at tt and 244.4 to 265.1 uA at ff_hot. No sample tripped the clamp. M10's rest current rises about threefold from tt to ff_hot, because M10 holds 1.4 V of drain while MG0, its copy, holds only its own VGS.
+tb/ap_rest.sp holds ldo_core with ldo_bias, ldo_comparator, ldo_array at code 0 and the bench load at 0 mA, and takes the average of M10's current and of the supply current over the last 0.5 us of a 1.5 us transient. Over 20 samples at tt and at ff_hot, the clamp carried 0.28 to 0.93 uA at tt and 0.77 to 2.31 uA at ff_hot, and the analog section drew 79.3 to 95.6 uA at tt and 243.5 to 262.8 uA at ff_hot. No sample tripped the clamp. M10's rest current rises about threefold from tt to ff_hot, because M10 holds 1.4 V of drain while MG0, its copy, holds only its own VGS.

@@ -19,9 +19,9 @@ The table below gives the undershoot of the wake-up step (ap_wake, undershoot_fi
 
 | Corner  | First circuit | Resistors at 200 and 135 um | Final |
 |---------|---------------|-----------------------------|-------|
-| tt      | 166.0         | 95.3                        | 104.5 |
-| ss_cold | 778.6         | 97.6                        | 103.2 |
-| ss_hot  |               |                             | 124.6 |
-| ff_hot  | 83.1          | 79.3                        | 85.3 |
+| tt      | 166.0         | 95.3                        | 109.1 |
+| ss_cold | 778.6         | 97.6                        | 108.0 |
+| ss_hot  |               |                             | 131.0 |
+| ff_hot  | 83.1          | 79.3                        | 90.4 |
 
 The middle column was run before the other changes of this round (pass device, clamp), the last column with all of them.
