@@ -8,7 +8,7 @@ The first clamp compared MCS (a 0.42 um copy of M2 on VSET) with a 3.5 uA sink a
 
 M10 sinks from VOUT with its gate NS driven two ways. C1 (0.5 pF) couples every fast rise of VOUT onto NS, and MCS (W = 4, L = 0.18) adds its current above the 16 uA of MCR. NS therefore carries a proportional path through C1 and an integrating path through MCS, and the clamp loop has a single pole at VOUT with a zero at gm(MCS)/C1. At rest MCS carries 4 to 7 uA, 2.3 to 3.8 times below MCR, NS is held about 0.1 V below MG0's level by the follower MKC, and M10 carries about 1 uA. L = 0.18 was chosen for MCS because at L = 0.15 its DIBL doubled its rest current between a drain at 0.6 V and one at 0 V, while at L = 0.18 its rest current still tracks M2 within 1.5 times over the corners.
 
-While the clamp holds, VOUT sits above VREF by the clamp's offset, and the EA pulls EAO down at its full slew until VSET has fallen by that offset. When the excess current stops, VOUT drops by the same amount. MW1 copies M10's current at about 1/800, capped at 4 uA by MWL, and returns it into EAO, which holds the wind-down to about 60 mV at tt instead of 147 mV.
+While the clamp holds, VOUT sits above VREF by the clamp's offset, and the EA pulls EAO down at its full slew until VSET has fallen by that offset. When the excess current stops, VOUT drops by the same amount. MW1 copies M10's current at 1/48, capped at 4 uA by MWL, and returns it into EAO. On ap_wake at tt VSET then wound down by 59 mV during a 0.3 us hold and by 91 mV during a 1.9 us hold, against 147 mV without it.
 
 ## 3. Attempts
 
