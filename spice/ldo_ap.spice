@@ -100,7 +100,7 @@ XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=2 ad=1.39
 XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=38
 XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* rest level of N1: the stack copies MK over a diode ten times wider than MD
+* rest level of N1: the stack copies MK over a diode twenty times wider than MD
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMkr    vk     vk     vkm    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96
