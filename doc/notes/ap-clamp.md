@@ -34,3 +34,14 @@ The table below gives the kept clamp on tb/ap.sp (schematic). Rise is the peak a
 ## 4. Rest under mismatch
 
 tb/ap_rest.sp holds ldo_core with ldo_bias, ldo_comparator, ldo_array at code 0 and the bench load at 0 mA, and takes the average of M10's current and of the supply current over the last 0.5 us of a 1.5 us transient. Over 20 samples at tt and at ff_hot, the clamp carried 0.28 to 0.93 uA at tt and 0.77 to 2.31 uA at ff_hot, and the analog section drew 79.3 to 95.6 uA at tt and 243.5 to 262.8 uA at ff_hot. No sample tripped the clamp. M10's rest current rises about threefold from tt to ff_hot, because M10 holds 1.4 V of drain while MG0, its copy, holds only its own VGS.
+
+## 5. Release with the array removed early
+
+tb/ap_release.sp runs ldo_core with ldo_bias and ldo_comparator at 5 mA, with a bench current in place of the array's 3.5 mA. After each release that current fades to 0 within 300 ns, and after each step it returns over 1.5 us, so MPA carries the whole step at first. The table below gives the undershoot against the level before the release for a step 0.3 us and 2 us after a release, and the largest deviation from that level from 1 us after a release until the next step (schematic).
+
+| Corner  | release_step_mv | late_step_mv | release_settle_mv |
+|---------|-----------------|--------------|-------------------|
+| tt      | 63.8            | 104.3        | 0.8               |
+| ss_cold | 100.3           | 103.2        | 7.1               |
+| ss_hot  | 53.4            | 127.4        | 3.9               |
+| ff_hot  | 57.1            | 86.0         | 0.6               |
