@@ -68,7 +68,7 @@ sim: all
 # Block testbenches with no row of their own, at every corner
 blocks: all
 	for corner in tt ss_cold ss_hot ff_hot; do \
-	    signoff sim signoff/amaldo.toml ap --corner $$corner || exit 1; \
+	    signoff sim signoff/amaldo.toml ap ap_release --corner $$corner || exit 1; \
 	done
 
 # Block benches at the crossed corners, outside CI; writes doc/crossings.rst
