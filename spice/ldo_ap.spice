@@ -58,8 +58,8 @@ XMpo    vg     pm     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0
 * 20 kOhm at light load, set for the FVF margin without load
 XRdp    x      dm     vss    sky130_fd_pr__res_high_po w=0.35 l=20.17
 
-* 0.4 kOhm in series with the capacitor
-XRds    dm     dr     vss    sky130_fd_pr__res_high_po w=1.41 l=0.5
+* 0.4 kOhm in series with the capacitor, l = 0.52 for the generator's minimum body
+XRds    dm     dr     vss    sky130_fd_pr__res_high_po w=1.41 l=0.52
 
 * 8 pF in units of C_B's shape
 * With 3 pF the damping zero sat too close to the crossover at ff_hot and
