@@ -17,12 +17,13 @@ COARSE = 16
 FINE   = 15
 
 # Subcircuit ports in order, with the RTL bit that each one carries
-PORTS = (["vin", "vss", "clk", "en", "cmp"]
+PORTS = (["vin", "vss", "clk", "en", "cmp", "cutoff"]
          + [f"c{index}" for index in range(COARSE)]
          + [f"f{index}" for index in range(FINE)]
-         + ["ready"])
+         + ["slow", "ready"])
 
-RTL_NAMES = {"clk": "clk", "en": "en", "cmp": "cmp", "ready": "ready"}
+RTL_NAMES = {"clk": "clk", "en": "en", "cmp": "cmp", "cutoff": "cutoff",
+             "slow": "slow", "ready": "ready"}
 RTL_NAMES.update({f"c{index}": f"coarse[{index}]" for index in range(COARSE)})
 RTL_NAMES.update({f"f{index}": f"fine[{index}]" for index in range(FINE)})
 
@@ -119,10 +120,12 @@ def cells_view(netlist_path, kit_path):
 # ----------------------------------------------------------------------------
 
 def cosim_view(vvp_path):
-    # d_cosim maps the first node of a bracket to the vector's top bit.
-    inputs  = ["cmp", "en", "clk"]
+    # d_cosim maps the first node of a bracket to the vector's top bit, and
+    # fills the output ports in their declared order: {ready, fine, coarse},
+    # then {slow}.
+    inputs  = ["cutoff", "cmp", "en", "clk"]
     outputs = (["ready"] + [f"f{index}" for index in reversed(range(FINE))]
-               + [f"c{index}" for index in reversed(range(COARSE))])
+               + [f"c{index}" for index in reversed(range(COARSE))] + ["slow"])
     digital = lambda nets: " ".join(f"{name}_d" for name in nets)
     analog  = lambda nets: " ".join(nets)
     return BANNER.format(name="amaldo_ctrl_cosim.spice",

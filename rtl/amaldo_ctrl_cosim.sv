@@ -1,14 +1,18 @@
 // ----------------------------------------------------------------------------
-// amaldo_ctrl_cosim.sv   controller with one input and one output vector
+// amaldo_ctrl_cosim.sv   controller with vector ports for d_cosim
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 // ngspice's d_cosim connects ports by position, so the controller is seen
-// through exactly one input vector and one output vector.
+// through one input vector and as few output vectors as possible. The Icarus
+// interface of d_cosim carries at most 32 bits a vector (a 33-bit vector
+// hangs it), so slow leaves through a second output vector. Icarus keeps the
+// declared port order.
 module amaldo_ctrl_cosim (
-  input  logic [2:0]  inputs,    // {cmp, en, clk}
-  output logic [31:0] outputs    // {ready, fine, coarse}
+  input  logic [3:0]  inputs,    // {cutoff, cmp, en, clk}
+  output logic [31:0] outputs,   // {ready, fine, coarse}
+  output logic [0:0]  speed      // {slow}
 );
 
   // The view starts from reset, as after EN has been low, so that a bench
@@ -23,8 +27,10 @@ module amaldo_ctrl_cosim (
     .clk    (inputs[0]),
     .en     (inputs[1] & power_on),
     .cmp    (inputs[2]),
+    .cutoff (inputs[3]),
     .coarse (outputs[15:0]),
     .fine   (outputs[30:16]),
+    .slow   (speed[0]),
     .ready  (outputs[31])
   );
 

@@ -25,10 +25,12 @@ Cw_enb   enb   vss   20f
 Xbias    vin vss vref ena enb nbias pbias                     ldo_bias
 Xcore    vin vss vout vref x xr nbias ena enb                 ldo_core
 Xcmp     vin vss xr x clk up nbias pbias ena enb              ldo_comparator
+Xcut     vin vss x xr cutoff enb                              ldo_cutoff
 Xarray   vin vss vout c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14     ldo_array
++        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
++        slow nbias                                           ldo_array
 
-* estimated wire loads, core to comparator
+* estimated wire loads, core to comparator and cut-off detector
 Cw_x     x     vss   10f
 Cw_xr    xr    vss   10f
 
@@ -36,8 +38,9 @@ Cw_xr    xr    vss   10f
 * Controller
 * ----------------------------------------------------------------------------
 
-Xctrl    vin vss clk en up c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 ready_core amaldo_ctrl
+Xctrl    vin vss clk en up cutoff c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13
++        c14 c15 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 slow
++        ready_core amaldo_ctrl
 
 * READY output buffer
 XMrdy1_n rdyb  ready_core vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

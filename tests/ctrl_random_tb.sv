@@ -1,0 +1,190 @@
+// ----------------------------------------------------------------------------
+// ctrl_random_tb.sv   controller from random power-up states
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module ctrl_random_tb;
+
+  localparam int Runs      = 200;
+  localparam int Seed      = 20261222;
+  localparam int Cycles    = 400;
+  localparam int SettleBy  = 300;
+  localparam int MaxUnits  = 16 * 16 + 15;
+  localparam int CutAbove  = 24;     // units over target at which the plant cuts MPA off
+
+  // --------------------------------------------------------------------------
+  // Clock
+  // --------------------------------------------------------------------------
+
+  // The clock starts high, so the clock-gate latch is transparent at time
+  // zero and takes the forced state of the synchroniser.
+  logic clk = 1'b1;
+  int   cycle = 0;
+
+  always #50 clk = ~clk;
+
+  always @(posedge clk) cycle <= cycle + 1;
+
+  int failures [Runs];
+  int unknowns [Runs];
+  int settle   [Runs];
+
+  // --------------------------------------------------------------------------
+  // Controllers, each with its own plant
+  // --------------------------------------------------------------------------
+
+  for (genvar run = 0; run < Runs; run++) begin : runs
+
+    logic        en = 1'b1;
+    logic        cmp = 1'b0;
+    logic        cutoff;
+    logic [15:0] coarse;
+    logic [14:0] fine;
+    logic        slow;
+    logic        ready;
+    int          target;
+    int          units;
+    int          last_units;
+    int          settled_at;
+
+    amaldo_ctrl dut (
+      .clk    (clk),
+      .en     (en),
+      .cmp    (cmp),
+      .cutoff (cutoff),
+      .coarse (coarse),
+      .fine   (fine),
+      .slow   (slow),
+      .ready  (ready)
+    );
+
+    assign units  = 16 * $countones(coarse) + $countones(fine);
+    assign cutoff = units > target + CutAbove;
+
+    // Random state of every register, forced and released at time zero
+    initial begin : power_up
+      int seed;
+      // Neighbouring seeds give related first draws, so a few are dropped.
+      seed = Seed + 7919 * run;
+      repeat (4) void'($random(seed));
+      target = {$random(seed)} % (MaxUnits + 1);
+      force dut.sync        = $random(seed);
+      force dut.hold        = $random(seed);
+      force dut.cutoff_seen = $random(seed);
+      force dut.coarse      = $random(seed);
+      force dut.fine        = $random(seed);
+      force dut.last_up     = $random(seed);
+      force dut.streak      = $random(seed);
+      force dut.armed       = $random(seed);
+      force dut.coarse_last = $random(seed);
+      #0;
+      release dut.sync;
+      release dut.hold;
+      release dut.cutoff_seen;
+      release dut.coarse;
+      release dut.fine;
+      release dut.last_up;
+      release dut.streak;
+      release dut.armed;
+      release dut.coarse_last;
+      failures[run] = 0;
+      unknowns[run] = 0;
+      settled_at    = 0;
+      last_units    = -1;
+    end
+
+    // Plant: up while fewer units are on than the load needs
+    always @(posedge clk) cmp <= units < target;
+
+    // Switch speed at each code update: a carry or borrow must be fast, and
+    // any other change of a proper coarse code slow.
+    int   coarse_before;
+    int   fine_before;
+    logic slow_before;
+    logic proper_before;
+
+    always @(negedge clk) begin
+      coarse_before = $countones(coarse);
+      fine_before   = $countones(fine);
+      slow_before   = slow;
+      proper_before = ready && (coarse & (coarse + 16'd1)) == 0 && (fine & (fine + 15'd1)) == 0;
+      #1;
+      if (proper_before && !$isunknown(coarse) && !$isunknown(fine) && !$isunknown(slow_before)
+          && $countones(coarse) != coarse_before) begin
+        if ((($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
+             || ($countones(coarse) == coarse_before - 1 && fine_before == 0 && fine == 15'h7fff))
+            == slow_before) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: coarse %0d to %0d, fine %0d to %0d, slow %b",
+                   run, cycle, coarse_before, $countones(coarse), fine_before,
+                   $countones(fine), slow_before);
+        end
+      end
+    end
+
+    // Checks, half a period after each code update. Icarus 13 reports an
+    // unknown for some concatenations wider than 32 bits, so the outputs are
+    // tested in parts.
+    always @(posedge clk) begin
+      if ($isunknown(coarse) || $isunknown(fine) || $isunknown({slow, ready})) begin
+        unknowns[run]++;
+      end else begin
+        if (cycle > 4 && (coarse & (coarse + 16'd1)) != 16'd0) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: coarse %b is not a thermometer code", run, cycle, coarse);
+        end
+        if (cycle > 4 && (fine & (fine + 15'd1)) != 15'd0) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: fine %b is not a thermometer code", run, cycle, fine);
+        end
+        if (cycle > 12 && !ready) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: ready low", run, cycle);
+        end
+        if (units > target || units < target - 1 || (last_units >= 0 && (units - last_units > 1 || last_units - units > 1)))
+          settled_at = 0;
+        else if (settled_at == 0)
+          settled_at = cycle;
+      end
+      last_units = units;
+    end
+
+    initial begin : settle
+      #(100 * Cycles + 60);
+      settle[run] = settled_at;
+      if (settled_at == 0 || settled_at > SettleBy) begin
+        failures[run]++;
+        $display("run %0d: target %0d, %0d units at the end, not settled by cycle %0d",
+                 run, target, units, SettleBy);
+      end
+    end
+
+  end
+
+  // --------------------------------------------------------------------------
+  // Verdict
+  // --------------------------------------------------------------------------
+
+  initial begin : verdict
+    int total_failures;
+    int total_unknowns;
+    int slowest;
+    #(100 * Cycles + 75);
+    total_failures = 0;
+    total_unknowns = 0;
+    slowest        = 0;
+    for (int run = 0; run < Runs; run++) begin
+      total_failures += failures[run];
+      total_unknowns += unknowns[run];
+      if (settle[run] > slowest) slowest = settle[run];
+    end
+    $display("runs = %0d", Runs);
+    $display("cycles = %0d", Cycles);
+    $display("settled_by = %0d", slowest);
+    $display("failures = %0d", total_failures);
+    $display("unknowns = %0d", total_unknowns);
+    $finish;
+  end
+
+endmodule
