@@ -108,10 +108,11 @@ module ctrl_random_tb;
       coarse_before = $countones(coarse);
       fine_before   = $countones(fine);
       slow_before   = slow;
-      proper_before = ready && (coarse & (coarse + 16'd1)) == 0 && (fine & (fine + 15'd1)) == 0;
+      proper_before = ready && (coarse & (coarse + 16'd1)) == 0
+                      && (fine & (fine + 15'd1)) == 0;
       #1;
-      if (proper_before && !$isunknown(coarse) && !$isunknown(fine) && !$isunknown(slow_before)
-          && $countones(coarse) != coarse_before) begin
+      if (proper_before && !$isunknown(coarse) && !$isunknown(fine)
+          && !$isunknown(slow_before) && $countones(coarse) != coarse_before) begin
         if ((($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
              || ($countones(coarse) == coarse_before - 1 && fine_before == 0 && fine == 15'h7fff))
             == slow_before) begin
@@ -142,7 +143,9 @@ module ctrl_random_tb;
           failures[run]++;
           $display("run %0d cycle %0d: ready low", run, cycle);
         end
-        if (units > target || units < target - 1 || (last_units >= 0 && (units - last_units > 1 || last_units - units > 1)))
+        // settled: within one unit below the target, moving by one unit at most
+        if (units > target || units < target - 1
+            || (last_units >= 0 && (units > last_units + 1 || units < last_units - 1)))
           settled_at = 0;
         else if (settled_at == 0)
           settled_at = cycle;
