@@ -7,7 +7,8 @@
 # ----------------------------------------------------------------------------
 
 set OUT         build/layout/ldo_core.gds
-set MPA_FINGERS 100       ;# 2 um fingers of MPA, a multiple of four
+set MPA_FINGERS 170       ;# 2 um fingers of MPA, an even number
+set MPA_ROWS    3         ;# rows of MPA, the top one split around MPR
 set STRAP       0.40      ;# m2 strap over a device body, at most
 set BUS         0.36      ;# m2 gate bus over the poly contacts
 set RAIL        0.36      ;# m2 rail over the bottom side of a guard ring
@@ -19,13 +20,14 @@ set SUPPLY      {vin vss vout}      ;# nets drawn at the supply width
 
 set EA_PITCH    52.0      ;# between the left edges of the two EAs
 set BUS_Y       -0.4      ;# top of the m4 bus under the EAs
-set CAP_Y       22.0      ;# C_B above the EAs
+set CAP_Y       25.0      ;# C_B above the EAs
 set CAP_GAP     2.0       ;# between MIM units
 set AP_GAP      6.0       ;# from the EAs to the first column
 set BAND_GAP    1.0       ;# between a column and its band
 set WELL_GAP    2.0       ;# between guard rings of unlike wells
 set CAP_ROW     7.0       ;# AP capacitors above the highest column
 set CAP_DROP    2.0       ;# plate risers end this far under their row
+set CD_GAP      4.0       ;# from C_B to the damping capacitor above it
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -40,20 +42,23 @@ proc um {units} { return [expr {$units * 0.005}] }
 
 array set SHAPES {m2 {} m3 {} m4 {}}
 
-proc rect {layer x1 y1 x2 y2 {net ""}} {
+# a shape of a net, checked against those of other nets, not painted
+proc claim {layer net a1 b1 a2 b2} {
     global SHAPES SPACE
-    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    if {$net ne "" && [dict exists $SPACE $layer]} {
-        set s [expr {[dict get $SPACE $layer] - 0.001}]
-        lassign $box a1 b1 a2 b2
-        foreach shape $SHAPES($layer) {
-            lassign $shape other c1 d1 c2 d2
-            if {$other ne $net && $a1 < $c2 + $s && $c1 < $a2 + $s && $b1 < $d2 + $s && $d1 < $b2 + $s} {
-                error "$layer of $net at [format {%.2f %.2f %.2f %.2f} {*}$box] meets $other"
-            }
+    set s [expr {[dict get $SPACE $layer] - 0.001}]
+    foreach shape $SHAPES($layer) {
+        lassign $shape other c1 d1 c2 d2
+        if {$other ne $net && $a1 < $c2 + $s && $c1 < $a2 + $s && $b1 < $d2 + $s && $d1 < $b2 + $s} {
+            error "$layer of $net at [format {%.2f %.2f %.2f %.2f} $a1 $b1 $a2 $b2] meets $other"
         }
-        lappend SHAPES($layer) [list $net {*}$box]
     }
+    lappend SHAPES($layer) [list $net $a1 $b1 $a2 $b2]
+}
+
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global SPACE
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    if {$net ne "" && [dict exists $SPACE $layer]} { claim $layer $net {*}$box }
     box values {*}[lmap v $box {u $v}]
     paint $layer
 }
@@ -353,13 +358,12 @@ proc mim {name w l top bottom x y {mirror 0}} {
     set py2 [expr {$y0 + [lindex $plate 3]}]
     set oy1 [expr {$y0 + [lindex $outer 1]}]
     set oy2 [expr {$y0 + [lindex $outer 3]}]
-    global SHAPES
-    lappend SHAPES(m3) [list $bottom $ox1 $oy1 $ox2 $oy2]
-    lappend SHAPES(m4) [list $top $px1 $py1 $px2 $py2]
+    claim m3 $bottom $ox1 $oy1 $ox2 $oy2
+    claim m4 $top $px1 $py1 $px2 $py2
     if {$mirror} {
-        lappend SHAPES(m4) [list $bottom $ox1 $oy1 [expr {$ox1 + 0.5}] $oy2]
+        claim m4 $bottom $ox1 $oy1 [expr {$ox1 + 0.5}] $oy2
     } else {
-        lappend SHAPES(m4) [list $bottom [expr {$ox2 - 0.5}] $oy1 $ox2 $oy2]
+        claim m4 $bottom [expr {$ox2 - 0.5}] $oy1 $ox2 $oy2
     }
     set DEV($name,plate) [list $px1 $py1 $px2 $py2]
     set DEV($name,strip) [list [expr {$mirror ? $ox1 + 0.25 : $ox2 - 0.25}] [expr {$oy1 + 0.5}]]
@@ -540,14 +544,14 @@ proc ea {tag x y inp inn out} {
     set load_gates  [list vin {*}[lrepeat 8 $mirror] vin]
     set load_strips [list vin vin $mirror vin $out vin $out vin $mirror vin vin]
 
-    set box [mos ${tag}_pair sky130_fd_pr__nfet_01v8 4 4 $pair_gates $pair_strips vss $x [expr {$y + 5.5}]]
+    set box [mos ${tag}_pair sky130_fd_pr__nfet_01v8 4 4 $pair_gates $pair_strips vss $x [expr {$y + 8.5}]]
     mos ${tag}_load sky130_fd_pr__pfet_01v8_lvt 6 4 $load_gates $load_strips vin $x [expr {[lindex $box 3] + 1.0}]
     set s2 [strip ${tag}_pair 2]
     set s4 [strip ${tag}_pair 4]
     set s5 [strip ${tag}_pair 5]
     set s6 [strip ${tag}_pair 6]
     set s8 [strip ${tag}_pair 8]
-    set low [mos ${tag}_tail sky130_fd_pr__nfet_01v8 2.75 1 [list nbias nbias nbias nbias] [list vss $tail vss $tail vss] vss [expr {$s5 - 4.6}] $y]
+    set low [mos ${tag}_tail sky130_fd_pr__nfet_01v8 5.5 1 [list nbias nbias] [list vss $tail vss] vss [expr {$s5 - 2.4}] $y]
     mos ${tag}_offo sky130_fd_pr__nfet_01v8 1 0.15 [list enb] [list $out vss] vss [expr {$s6 - 1.6}] $y
     mos ${tag}_offm sky130_fd_pr__pfet_01v8 1 0.15 [list ena] [list $mirror vin] vin [expr {$s8 - 1.6}] $y
     if {[lindex $low 3] > [lindex $box 1] - 0.9} { error "$tag: tail row runs into the pair" }
@@ -573,27 +577,33 @@ proc ea {tag x y inp inn out} {
 # ----------------------------------------------------------------------------
 # Pass device
 # ----------------------------------------------------------------------------
-# MPA in two rows of 2 um fingers, with a dummy at each end of each row. The
-# upper row is split around MPR, which sits between a dummy on VIN and one on
-# VR. The rows lie across a column and its band, whose spines rise into the
-# lower row; the upper row joins the lower through risers, and MPR rises to
-# links above it.
+# MPA in rows of 2 um fingers, with a dummy at each end of each row. The top
+# row is split around MPR, which sits between a dummy on VIN and one on VR.
+# The rows lie across a column and its band, whose spines rise into the
+# lowest row; the upper rows join it through risers, and MPR rises to links
+# above the top row.
 
 proc pass {name x y} {
-    global DEV MPA_FINGERS
+    global DEV MPA_FINGERS MPA_ROWS
     set p sky130_fd_pr__pfet_01v8
-    set half  [expr {$MPA_FINGERS / 2}]
-    set left  [expr {2 * ($half / 4)}]
-    set right [expr {$half - $left}]
-    if {$half % 2 || $right % 2} { error "MPA needs a multiple of four fingers" }
+    set full  [expr {2 * int(ceil($MPA_FINGERS / (2.0 * $MPA_ROWS)))}]
+    set split [expr {$MPA_FINGERS - ($MPA_ROWS - 1) * $full}]
+    set left  [expr {2 * ($split / 4)}]
+    set right [expr {$split - $left}]
+    if {$MPA_FINGERS % 2 || $right % 2 || $left < 2} { error "MPA needs an even number of fingers" }
     set run {}
-    for {set i 0} {$i <= $half} {incr i} { lappend run [expr {$i % 2 ? "vout" : "vin"}] }
+    for {set i 0} {$i <= $full} {incr i} { lappend run [expr {$i % 2 ? "vout" : "vin"}] }
 
-    set a [mos ${name}_a $p 2 0.25 [list vin {*}[lrepeat $half x] vin] [list vin {*}$run vin] vin $x $y]
-    set yb [expr {[lindex $a 3] + 0.3}]
-    set b1 [mos ${name}_b1 $p 2 0.25 [list vin {*}[lrepeat $left x]] [list vin {*}[lrange $run 0 $left]] vin $x $yb]
-    set r  [mos ${name}_r  $p 2 0.25 {vin xr vr} {vin vin vr vr} vin [expr {[lindex $b1 2] + 0.3}] $yb]
-    set b2 [mos ${name}_b2 $p 2 0.25 [list {*}[lrepeat $right x] vin] [list {*}[lrange $run 0 $right] vin] vin [expr {[lindex $r 2] + 0.3}] $yb]
+    set DEV($name,rows) {}
+    for {set i 0} {$i < $MPA_ROWS - 1} {incr i} {
+        set row ${name}_[string index abcdefgh $i]
+        set box [mos $row $p 2 0.25 [list vin {*}[lrepeat $full x] vin] [list vin {*}$run vin] vin $x $y]
+        lappend DEV($name,rows) $row
+        set y [expr {[lindex $box 3] + 0.3}]
+    }
+    set b1 [mos ${name}_left $p 2 0.25 [list vin {*}[lrepeat $left x]] [list vin {*}[lrange $run 0 $left]] vin $x $y]
+    set r  [mos ${name}_r $p 2 0.25 {vin xr vr} {vin vin vr vr} vin [expr {[lindex $b1 2] + 0.3}] $y]
+    set b2 [mos ${name}_right $p 2 0.25 [list {*}[lrepeat $right x] vin] [list {*}[lrange $run 0 $right] vin] vin [expr {[lindex $r 2] + 0.3}] $y]
 
     # MPR up
     lassign $r rx1
@@ -605,22 +615,23 @@ proc pass {name x y} {
         set ::RISER($net,$xp) [expr {[lindex $r 3] + 0.8}]
     }
 
-    # the three rails of the upper row are one line
+    # the three rails of the top row are one line
     lassign [lindex $DEV(${name}_r,vin) end] yr
     hbar m2 vin $yr [lindex $b1 0] [lindex $b2 2] $::RAIL
 
-    set DEV($name,box) [list $x $y [expr {max([lindex $a 2], [lindex $b2 2])}] [lindex $b2 3]]
+    lassign $DEV(${name}_a,box) - - xa
+    set DEV($name,box) [list $x [lindex $DEV(${name}_a,box) 1] [expr {max($xa, [lindex $b2 2])}] [lindex $b2 3]]
     return $DEV($name,box)
 }
 
-# Both parts of the upper row down to the lower row, clear of the spines
-# that rise into the lower row
+# Both parts of the top row down through the whole rows, clear of the
+# spines that rise into the lowest row
 proc join_rows {name} {
     global DEV BAND POWER
     set taken {}
     foreach key [array names BAND {[xv]*}] { if {[lindex [split $key ,] 0] in {x vin vout}} { lappend taken $BAND($key) } }
     lassign $DEV(${name}_a,box) - - xa
-    foreach part {b1 b2} {
+    foreach part {left right} {
         lassign $DEV(${name}_$part,box) x1 - x2
         set x2 [expr {min($x2, $xa)}]
         set xv [expr {$x1 + 0.8}]
@@ -633,7 +644,7 @@ proc join_rows {name} {
                 set xv [expr {$xv + 0.1}]
             }
             if {$xv > $x2} { error "$name: no room for a riser in $part" }
-            riser $net $xv [list ${name}_$part ${name}_a] {} $width
+            riser $net $xv [list ${name}_$part {*}$DEV($name,rows)] {} $width
             lappend taken $xv
             set xv [expr {$xv + $width / 2.0 + 1.0}]
         }
@@ -733,22 +744,65 @@ tap ear_pair vss  [expr {$ear_right + 2.0}]
 tap ear_load vin  [expr {$ear_right + 3.4}]
 
 # ----------------------------------------------------------------------------
+# Damping capacitor
+# ----------------------------------------------------------------------------
+# Cd is eight units above C_B, mirrored in pairs so that top plates face each
+# other. The pairs join under the block on an m4 track that runs on to the
+# spine of DR.
+
+set cd_y [expr {[lindex $DEV(cb3,box) 3] + $CD_GAP}]
+set y $cd_y
+foreach row {{cd0 cd1 cd2 cd3} {cd4 cd5 cd6 cd7}} {
+    set x 0
+    foreach name $row mirror {1 0 1 0} {
+        lassign [mim $name $cb $cb dr vss $x $y $mirror] - - bx2 by2
+        set x [expr {$bx2 + $CAP_GAP}]
+    }
+    set y [expr {$by2 + $CAP_GAP}]
+}
+
+# plates joined across each pair and up each column, bottom plates along the
+# lower row and down to those of C_B
+foreach {a b} {cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7} {
+    lassign $DEV($a,plate) - py1 px2
+    lassign $DEV($b,plate) px1
+    hwire m4 dr [expr {$py1 + 10}] [expr {$px2 - 0.5}] [expr {$px1 + 0.5}] $WIRE
+}
+foreach {lower upper} {cd0 cd4 cd1 cd5 cd2 cd6 cd3 cd7} {
+    lassign $DEV($lower,plate) px1 - px2 py2
+    lassign $DEV($upper,plate) - py1
+    vwire m4 dr [expr {($px1 + $px2) / 2.0}] [expr {$py2 - 0.5}] [expr {$py1 + 0.5}] $WIRE
+}
+foreach {lower upper} {cd0 cd4 cd1 cd5 cd2 cd6 cd3 cd7 cb3 cd0 cb4 cd1} {
+    lassign $DEV($lower,box) bx1 - bx2 by2
+    lassign $DEV($upper,box) - by1
+    vwire m3 vss [expr {($bx1 + $bx2) / 2.0}] [expr {$by2 - 0.5}] [expr {$by1 + 0.5}] $POWER
+}
+foreach {a b} {cd0 cd1 cd1 cd2 cd2 cd3} {
+    lassign $DEV($a,box) - by1 bx2
+    lassign $DEV($b,box) bx1
+    hwire m3 vss [expr {$by1 + 3}] [expr {$bx2 - 0.5}] [expr {$bx1 + 0.5}] $POWER
+}
+
+# ----------------------------------------------------------------------------
 # AP stage and replica
 # ----------------------------------------------------------------------------
 
-set x [expr {$ear_right + $AP_GAP}]
+set x [expr {max($ear_right, [lindex $DEV(cd3,box) 2]) + $AP_GAP}]
 
 # bleed, damping and X, with MPA across the column and its band
 lassign [column $x 0 {
     {fet mbl    n 5    0.15 4 gb    vout  vss   vss}
     {fet mgs    n 1    1    1 nbias gb    vss   vss}
-    {fet mfx    n 2    0.5  2 x     vin   gb    vss}
+    {fet mfx    n 4    0.5  1 x     vin   gb    vss}
     {fet mdg    n 1    0.5  1 vg    vg    dm    vss}
-    {fet mdn    n 3    0.5  2 vg    x     dm    vss}
-    {fet mib    n 5.75 1    8 nbias x     vss   vss}
-    {fet mss    p 0.42 0.5  1 x     vg    vin   vin}
+    {fet mdn    n 5.1  0.5  2 vg    x     dm    vss}
+    {fet mib    n 23   1    2 nbias x     vss   vss}
+    {fet mss    p 0.72 0.5  1 x     vg    vin   vin}
+    {fet mpo    p 2    0.5  1 pm    vg    vin   vin}
+    {fet mpm    p 2    0.5  1 pm    pm    vin   vin}
     {fet mxup   p 1    0.15 1 ena   x     vin   vin}
-    {fet msw    p 2    0.15 2 enb   x     d2    vin}
+    {fet msw    p 4    0.15 1 enb   x     d2    vin}
 }] right top1 names
 set mpa_y [expr {$top1 + $WELL_GAP}]
 set top1 [lindex [pass mpa $x $mpa_y] 3]
@@ -757,75 +811,84 @@ join_rows mpa
 set covered [lmap key [array names BAND] {expr {$key eq "all" ? [continue] : $BAND($key)}}]
 set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 
-# clamp, replica follower, VSET, and M2 around M2R
+# droop boost, damping resistors and the PMOS of the clamp
 lassign [column $x 0 {
-    {fet mcr    n 3.5  1    2 nbias ns    vss   vss}
-    {fet m10    n 5    0.15 4 ns    vout  vss   vss}
-    {fet mcoff  n 0.42 0.15 1 enb   ns    vss   vss}
-    {fet mfolr  n 5.33 1    1 eaor  vin   vsetr vss}
-    {fet mfsr   n 2    1    1 nbias vsetr vss   vss}
-    {fet msroff n 0.42 0.15 1 enb   vsetr vss   vss}
-    {fet mfol   n 4    1    4 eao   vin   vset  vss}
-    {fet mfs    n 3    1    2 nbias vset  vss   vss}
-    {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
-    {fet mcs    p 0.42 0.15 1 vset  ns    vout  vout}
-    {fet m2a    p 2.5  0.15 4 vset  d2    vout  vout}
-    {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
-    {fet m2b    p 2.5  0.15 4 vset  d2    vout  vout}
+    {fet mbn    n 1    1    1 gn    pb    vss   vss}
+    {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
+    {fet mdr    n 4.2  0.15 2 vkm   vkm   vss   vss}
+    {fet mk     n 4.8  0.5  2 vk    n1    vin   vss}
+    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
+    {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
+    {fet mdm    n 0.42 0.15 1 n1    pm    vss   vss}
+    {fet mb     n 4.2  0.15 3 n1    x     vss   vss}
+    {res rdp    0.35 20.17 3  x     dm}
+    {res rds    1.41 0.52  1  dm    dr}
+    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
+    {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
+    {fet mks    p 2    0.5  1 pb    vk    vin   vin}
+    {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
+    {fet mw2    p 2    1    1 w1    w1    vin   vin}
+    {fet mw3    p 2    1    1 w1    eao   vin   vin}
 }] right top2 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
-# droop detector and pull-down around N1, and the rest of the replica
+# VSET and the replica's own devices, with M2 around M2R
 lassign [column $x 0 {
-    {fet mbn    n 1    1    1 nbias pb    vss   vss}
-    {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
-    {fet mdr    n 2.1  0.15 2 vkm   vkm   vss   vss}
     {fet mrsw   n 2    0.15 1 ena   rb    vss   vss}
     {fet mvroff n 0.42 0.15 1 enb   vr    vss   vss}
-    {fet mibr   n 3    1    2 nbias xr    vss   vss}
-    {fet mk     n 4.8  0.5  2 vk    vin   n1    vss}
-    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
-    {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
-    {fet mb     n 3.15 0.15 4 n1    x     vss   vss}
-    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
-    {fet mbp    p 2    0.5  2 pb    pb    vin   vin}
-    {fet mks    p 2    0.5  1 pb    vk    vin   vin}
+    {fet mibr   n 6    1    1 nbias xr    vss   vss}
+    {fet mfolr  n 5.33 1    1 eaor  vin   vsetr vss}
+    {fet mfsr   n 2    1    1 nbias vsetr vss   vss}
+    {fet msroff n 0.42 0.15 1 enb   vsetr vss   vss}
+    {fet mfol   n 8    1    2 eao   vin   vset  vss}
+    {fet mfs    n 6    1    1 nbias vset  vss   vss}
+    {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
     {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
     {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
+    {fet mcs    p 2    0.18 2 vset  ns    vout  vout}
+    {fet m2a    p 10   0.15 1 vset  d2    vout  vout}
+    {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
+    {fet m2b    p 10   0.15 1 vset  d2    vout  vout}
 }] right top3 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
-# resistors. RDS is drawn at 0.52 um, not the 0.5 um of the schematic,
-# because the generator's body at 0.5 um falls under the 0.35 um width rule.
+# overshoot clamp with M10 around MG0, and the hold-off of the EA
 lassign [column $x 0 {
-    {res rb  0.35 400   15 pb    gp}
-    {res rn  0.35 400   15 nbias gn}
+    {fet mcr    n 8    1    4 nbias ns    vss   vss}
+    {fet mcoff  n 0.42 0.15 1 enb   ns    vss   vss}
+    {fet m10a   n 12   0.18 4 ns    vout  vss   vss}
+    {fet mg0    n 8    0.18 2 vrest vrest vss   vss}
+    {fet m10b   n 12   0.18 4 ns    vout  vss   vss}
+    {fet mkc    n 12   1    4 vkc   vin   ns    vss}
+    {fet mkc0   n 8    1    2 vkc   vkc   vrest vss}
+    {fet mw1    n 2    0.18 1 ns    w1    wl    vss}
+    {fet mwl    n 8    1    1 nbias wl    vss   vss}
 }] right top4 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
-lassign [column $x 0 {
-    {res rr  0.35 115.5 7  vr    rb}
-    {res rdr 0.35 52.7  3  xr    dxr}
-    {res rdp 0.35 20.17 3  x     dm}
-    {res rds 1.41 0.52  1  dm    dr}
-}] right top5 names
 
+# resistors of the replica and the detectors
+lassign [column $x 0 {
+    {res rr     0.35 237.4 15 vr    rb}
+    {res rdr    0.35 52.7  5  xr    dxr}
+    {res rb     0.35 56    5  pb    gp}
+    {res rn     0.35 38    3  nbias gn}
+}] right top5 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
 # ----------------------------------------------------------------------------
 # Capacitors of the AP stage and replica
 # ----------------------------------------------------------------------------
-# A row above the columns. Cd is two units, since no side may exceed 30 um.
+# A row above the columns, bottom plates on VOUT for C1, CC and CN
 
 set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + $CAP_ROW}]
 set x [expr {$x - $CAP_GAP}]
 set used [lsort -unique -real [lmap key [array names SPINE] {lindex [split $key ,] 1}]]
 foreach {name w top bottom} {
-    cd2 27.5 dr   vss
-    cd1 27.5 dr   vss
     cdr 22   dxr  vss
     cvr 22   vr   vss
-    cn  20   vout gn
-    cc  16   vout gp
+    c1  16   ns   vout
+    cn  20   gn   vout
+    cc  16   gp   vout
 } {
     lassign [mim $name $w $w $top $bottom [expr {$x - $w - 1.86}] $cap_y] cx1 - cx2
     set x [expr {$cx1 - $CAP_GAP}]
@@ -847,6 +910,16 @@ foreach {name w top bottom} {
     }
     drop $name $top $bottom [expr {$cap_y - $CAP_DROP}] {*}$free
 }
+
+# Cd down to a track under its block, which runs on to the spine of DR
+lassign $DEV(cd1,plate) x1 py1
+lassign $DEV(cd2,plate) - - x2
+set x1 [expr {$x1 + 2}]
+set x2 [expr {$x2 - 2}]
+set spine [lindex [lsort -real [lmap key [array names BAND dr,*] {set BAND($key)}]] 0]
+set yd [track dr $x1 $spine [expr {$cd_y - $CD_GAP / 2.0}] [expr {$cd_y - 0.8}] [expr {[lindex $DEV(cb3,box) 3] + 0.8}]]
+link dr $yd [list $spine] $x1
+foreach xv [list $x1 $x2] { vwire m4 dr $xv $yd [expr {$py1 + 0.5}] $WIRE }
 
 # ----------------------------------------------------------------------------
 # Links and buses

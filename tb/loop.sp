@@ -158,6 +158,10 @@ save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns 
 * Without load the code stays at 0.
 
 op
+let probe = v(xcore.eao)
+if probe lt 0.3
+  echo "Error: xcore.eao reads $&probe V, so the probe is not on the EA output"
+end
 set best = 0
 if v(il) gt 0
   set lo = 0
