@@ -747,8 +747,7 @@ tap ear_load vin  [expr {$ear_right + 3.4}]
 # Damping capacitor
 # ----------------------------------------------------------------------------
 # Cd is eight units above C_B, mirrored in pairs so that top plates face each
-# other. The pairs join under the block on an m4 track that runs on to the
-# spine of DR.
+# other.
 
 set cd_y [expr {[lindex $DEV(cb3,box) 3] + $CD_GAP}]
 set y $cd_y

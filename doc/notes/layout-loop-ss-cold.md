@@ -21,4 +21,15 @@ At ss_cold, 1.62 V and 5 mA with the code at 0, MPA is at its limit in both netl
 
 ## 3. Fix
 
-None in the layout. MPA must carry 5 mA at a VSD of 0.22 V at ss_cold with the array at 0, which is a change to ldo_ap. The row must then be rerun on the drawn core with the new MPA, whose finger count is MPA_FINGERS in layout/ldo_core.tcl.
+None in the layout. MPA must carry 5 mA at a VSD of 0.22 V at ss_cold with the array at 0, which is a change to ldo_ap.
+
+ldo_ap now has 170 fingers in MPA, and the core configuration runs the whole-circuit loop bench (tb/loop.sp) on the redrawn core. At ss_cold with 5 mA and the code at 0, X sits at 0.22 V and VOUT at 1398.0 mV, and every case gives a value. The table below gives phase_margin_deg at each corner and load, on the extracted core and on the schematics with their estimated wire loads (`signoff sim signoff/core.toml loop --schematic`).
+
+| Corner | Load | Extracted (deg) | Schematic (deg) |
+|---|---|---|---|
+| tt | 0 | 63.6 | 61.9 |
+| tt | 5 mA | 78.4 | 78.8 |
+| ss_cold | 0 | 73.3 | 72.1 |
+| ss_cold | 5 mA | 76.2 | 76.7 |
+| ff_hot | 0 | 77.7 | 77.7 |
+| ff_hot | 5 mA | 74.9 | 75.1 |

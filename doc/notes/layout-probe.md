@@ -10,4 +10,6 @@ A node name that reaches into a subcircuit is not checked by ngspice; an unknown
 
 ## 3. Fix
 
-After the first operating point, the core loop bench requires xcore.eao to sit above 0.3 V (it rests near 1.2 V) and otherwise prints an error line, which voids the run in signoff. With the wrong name the run now fails with "xcore.eaox reads 0 V, so the probe is not on the EA output".
+After the first operating point, the loop bench requires xcore.eao to sit above 0.3 V (it rests near 1.2 V) and otherwise prints an error line, which voids the run in signoff. The core configuration runs the same loop bench as the whole circuit, and with the wrong name its run fails with "xcore.eaox reads 0 V, so the probe is not on the EA output" (tt, no load, extracted core).
+
+The probes on GP, GN, N1 and NS inside ldo_ap have no such guard.

@@ -10,4 +10,4 @@ The generator accepts l = 0.5 um as its minimum, but it shortens the drawn body 
 
 ## 3. Fix
 
-RDS is drawn with l = 0.52 um, which gives a 0.36 um body and passes both DRC decks. The resistance rises by about 1% through the body term. The schematic still says l = 0.5, so LVS will report RDS until the schematic takes l = 0.52 um.
+RDS is drawn with l = 0.52 um, which gives a 0.36 um body and passes both DRC decks. The resistance rises by about 1% through the body term. The schematic gives l = 0.52 um as well.

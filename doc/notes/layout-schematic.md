@@ -2,11 +2,11 @@
 
 ## 1. Failure
 
-The lvs check of the core configuration fails before it compares a device: "the schematic holds ideal elements, which can't be drawn", naming Cw_x, Cw_vset, Cw_n1 and Cw_gb of ldo_ap, Cw_out of both ldo_ea, and Cw_xr and Cw_vsetr of ldo_replica.
+The lvs check of the core configuration fails before it compares a device: "the schematic holds ideal elements, which can't be drawn". It names the estimated wire loads that the drawn blocks still carry.
 
 ## 2. Cause
 
-The estimated wire loads stay in the schematics once the core is drawn, and the kit's LVS has nothing to match them with. Two devices also cannot be drawn as the schematic gives them. XCD is one MIM of 39 x 39 um, above the 30 um limit on a side, and RDS at l = 0.5 um fails DRC when the kit generator draws it (layout-rds-minimum).
+The estimated wire loads stay in the schematics once the core is drawn, and the kit's LVS has nothing to match them with. Every other device of ldo_ap, ldo_replica and ldo_ea is drawn as the schematic gives it, with the same finger width and length (layout-finger-width).
 
 ## 3. Fix
 
@@ -14,10 +14,23 @@ The schematics need the changes below. They are not made here, since spice/ belo
 
 | File | Change | Reason |
 |---|---|---|
-| spice/ldo_ap.spice | remove Cw_x, Cw_vset, Cw_n1, Cw_gb | the drawn wiring replaces them |
-| spice/ldo_ea.spice | remove Cw_out | the same |
+| spice/ldo_ap.spice | remove Cw_x, Cw_vset, Cw_n1, Cw_ns, Cw_gp, Cw_gn, Cw_pb, Cw_gb, Cw_vg, Cw_d2 | the drawn wiring replaces them |
 | spice/ldo_replica.spice | remove Cw_xr, Cw_vsetr | the same |
-| spice/ldo_ap.spice | XCD as two units, w = l = 27.5 um, in parallel | 3067 fF against 3072 fF for one unit of 39 um |
-| spice/ldo_ap.spice | XRDS l = 0.52 | the shortest length that the generator draws clean |
+| spice/ldo_ea.spice | remove Cw_out | the same |
 
-With these changes made in copies under build/, the drawn core passes drc (KLayout and Magic), and lvs reports 69 devices and 9 ports matched. The extracted netlist is written and simulated even while lvs fails, with the schematic's net names, so the loop figures below do not wait for the change.
+With these lines removed in copies under build/, the drawn core passes drc (KLayout and Magic), and lvs reports 87 devices and 9 ports matched. The extracted netlist is written and simulated even while lvs fails, with the schematic's net names, so the loop figures do not wait for the change.
+
+## 4. Extracted wiring
+
+The table below compares the wiring capacitance that Magic extracts on the sensitive nets (every coupling of the net, to any other net) with the estimate that the schematic carries. On NS and EAO most of it is the plate-to-plate parasitic of the MIM units on the net (layout-mim-extraction), about 27 fF for C1 and 46 fF for each unit of C_B.
+
+| Net | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| X | 104.4 | 30 |
+| XR | 40.5 | 10 |
+| VSET | 28.6 | 7 |
+| N1 | 25.3 | 6 |
+| NS | 81.0 | 7 |
+| EAO | 265.6 | 10 |
+
+Most of the load on X lies inside MPA, where the gate bus of 170 fingers runs beside the VIN and VOUT straps (45 fF to VIN, 28 fF to VOUT).
