@@ -42,6 +42,10 @@ XMfs    vset   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.7
 * proportion to the pass current and is open at light load. MDM adds the
 * boost current to that diode, which lowers the resistor for as long as N1
 * is raised, since the boost adds gain to the loop through X.
+*
+* The capacitor's bottom plates sit on VIN. Both rails are AC ground to the
+* loops, but on VIN the branch lets X follow supply ripple near 1 MHz, as
+* MPA's gate must for supply rejection.
 
 * MPA sense, W/L of 1/950 of MPA
 XMss    vg     x      vin    vin  sky130_fd_pr__pfet_01v8 w=0.72 l=0.5 ad=0.2088 as=0.2088 pd=2.02 ps=2.02
@@ -61,17 +65,21 @@ XRdp    x      dm     vss    sky130_fd_pr__res_high_po w=0.35 l=20.17
 * 0.4 kOhm in series with the capacitor, l = 0.52 for the generator's minimum body
 XRds    dm     dr     vss    sky130_fd_pr__res_high_po w=1.41 l=0.52
 
-* 8 pF in units of C_B's shape
+* 10 pF in units of C_B's shape
 * With 3 pF the damping zero sat too close to the crossover at ff_hot and
-* 5 mA, and the larger MPA rang for about 100 ns after a step there.
-XCd1    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd2    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd3    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd4    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd5    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd6    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd7    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XCd8    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+* 5 mA, and the larger MPA rang for about 100 ns after a step there. Two
+* units were added to the first eight for the FVF margin without load at
+* ss_cold under mismatch, once X carried the layout's wire load.
+XCd1    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd2    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd3    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd4    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd5    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd6    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd7    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd8    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd9    dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCd10   dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * ----------------------------------------------------------------------------
 * Droop boost
@@ -90,25 +98,32 @@ XCd8    dr     vss    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XMbn    pb     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp    pb     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* detector pull-up, 2.4 uA, which sets how fast N1 charges on a droop
-XMp     n1     gp     vin    vin  sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54
+* detector pull-up, 4.8 uA, which sets how fast N1 charges on a droop
+* Twice the first value, because N1 carries the layout's wire load.
+XMp     n1     gp     vin    vin  sky130_fd_pr__pfet_01v8 w=38.4 l=0.5 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 XRb     pb     gp     vss    sky130_fd_pr__res_high_po w=0.35 l=56
 XCc     gp     vout   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* detector pull-down, 4.8 uA, twice the pull-up so that the boost rests off
-XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+* detector pull-down, 9.6 uA, twice the pull-up so that the boost rests off
+XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54
 XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=38
 XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* rest level of N1: the stack copies MK over a diode twenty times wider than MD
+* rest level of N1: the stack copies MK over a diode 13 times wider than MD
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMkr    vk     vk     vkm    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96
-XMk     vin    vk     n1     vss  sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=2.784 as=1.392 pd=20.36 ps=10.18
+XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+XMk     vin    vk     n1     vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.5 nf=4 ad=4.176 as=2.784 pd=30.54 ps=20.36
 
 * pull-down mirror, 1:30 for up to 200 uA
 XMd     n1     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMb     x      n1     vss    vss  sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=3 ad=2.436 as=2.436 pd=17.96 ps=17.96
+XMb     bc     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=3 ad=2.436 as=2.436 pd=17.96 ps=17.96
+
+* cascode on VK, twice MB's width so that it takes little of X's swing
+* MB's drain then sits near MD's, so MB copies MD at 1:30 at every corner.
+* Without it, X at 1.25 V raised MB through DIBL to about 75 times MD at
+* ff_hot, and the boost's gain and its kick after a release rose with it.
+XMbc    x      vk     bc     vss  sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=6 ad=3.654 as=4.872 pd=26.94 ps=35.92
 
 * ----------------------------------------------------------------------------
 * Overshoot clamp
@@ -182,19 +197,22 @@ XMcoff  ns     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Metal1 and metal2 at 0.1 fF per um, with gate straps and crossings added.
-* The MIM bottom plates of C1, CC and CN sit on VOUT, so their plate loads
-* are not counted on NS, GP and GN.
+* X, VSET and N1 take the extraction of the first layout, which had MPA at
+* 100 fingers. X is scaled for 170: the share along MPA's gate strap (110 of
+* its 170 um) by 170/100, the rest as extracted. Each load is placed to VSS,
+* which is the harder case for supply rejection. The rest are estimates at
+* 0.1 fF per um of metal1 and metal2 with straps and crossings. The MIM
+* bottom plates of C1, CC and CN sit on VOUT, so their plate loads are not
+* counted on NS, GP and GN.
 
-* 110 um of gate strap along MPA, 60 um to Ib, MB, MDN, MSS, MFX, MSW and the
-* comparator tap, about 20 fF, plus poly straps and crossings
-Cw_x    x      vss    30f
+* X, 86 fF extracted at 100 fingers
+Cw_x    x      vss    125f
 
-* M2, MCS, MFOL and MFS across the core, 60 um
-Cw_vset vset   vss    7f
+* VSET, as extracted
+Cw_vset vset   vss    26f
 
-* MP's drain out of its n-well to MN1, MK, MD, MDM and three MB gates, 50 um
-Cw_n1   n1     vss    6f
+* N1, as extracted
+Cw_n1   n1     vss    24f
 
 * MCS and MCR to MKC and eight M10 gates, 70 um
 Cw_ns   ns     vss    7f

@@ -65,7 +65,8 @@ XMvroff vr     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-Cw_xr    xr     vss    10f
+* XR as extracted from the first layout, VSETR estimated
+Cw_xr    xr     vss    35f
 Cw_vsetr vsetr  vss    2f
 
 .ends ldo_replica
