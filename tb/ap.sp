@@ -61,6 +61,11 @@ set num_threads=1
 save vout x vap#branch
 tran 0.05n 3.6u 0 0.5n
 
+* Waveforms for the ringing check
+set wr_singlescale
+set wr_vecnames
+wrdata ap.txt v(vout) v(x)
+
 * Idle current and levels before the step
 meas tran iq_a  avg vap#branch from=50n to=95n
 meas tran v0    find v(vout) at=99n

@@ -131,7 +131,11 @@ Iset   0    set  {loaded*iload/10}
 * DC currents through the detector resistors hold both detector gates 15 mV
 * below rest, as a droop of about 20 mV does while the code catches up. In a
 * droop M2 is starved, so the extra current that MB draws is fed into X
-* rather than through M2, which in a held DC state would carry it.
+* rather than through M2, which in a held DC state would carry it. A
+* bisection finds the least current that keeps X from falling below its level
+* without the boost. The supply current's rise, used before, also counts the
+* light-load bleed, which follows X, and at ff_hot without load it let VOUT
+* fall to 0.3 V in some mismatch samples.
 
 Igp    xcore.xap.gp  0  dc 0
 Ign    xcore.xap.gn  0  dc 0
@@ -149,7 +153,7 @@ In     0  xcore.xap.ns  dc 0  ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns varray#branch vin#branch
+save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns varray#branch
 
 * ----------------------------------------------------------------------------
 * Set-current code
@@ -229,10 +233,10 @@ reset
 op
 let gp0 = v(xcore.xap.gp)
 let gn0 = v(xcore.xap.gn)
-let iin0 = -i(vin)
+let x0 = v(x)
 set gp0 = "$&gp0"
 set gn0 = "$&gn0"
-set iin0 = "$&iin0"
+set x0 = "$&x0"
 alter @Igp[dc] = 1e-8
 alter @Ign[dc] = 1e-8
 op
@@ -277,10 +281,23 @@ foreach k 1 2 3 4
   if $k eq 3
     alter @Igp[dc] = $igp
     alter @Ign[dc] = $ign
-    op
-    let iboost = -i(vin) - $iin0
-    set iboost = "$&iboost"
-    alter @Ix[dc] = $iboost
+    set ilo = 0
+    set ihi = 2e-3
+    repeat 24
+      let imid = ($ilo + $ihi)/2
+      set imid = "$&imid"
+      alter @Ix[dc] = $imid
+      op
+      let xm = v(x)
+      if xm lt $x0
+        set ilo = $imid
+      else
+        set ihi = $imid
+      end
+    end
+    alter @Ix[dc] = $ihi
+    let iboost = $ihi*1e6
+    echo "ix_ua_boost = $&iboost"
   end
   op
   let xs = v(x)
