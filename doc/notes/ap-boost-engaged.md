@@ -33,3 +33,11 @@ The attempts below were judged on the boost state of tb/loop.sp at ff_hot with 5
 | 5 | MDN at 1:20 with 8 pF of damping | 26.8 degrees | undershoot 117 mV at tt (tb/ap.sp) against 102 |
 
 Attempt 4 at 1:1 was kept. MDR was later widened to 8.4 um for the FVF margin under mismatch (see the note on the boost and mismatch), which also lowers N1's rest level. The row boost_margin stays pending with 14.7 degrees at ff_hot and 5 mA as its best figure. A boost that acts only on large signals (a comparator with hysteresis driving a fixed charge into X) is the next thing to try.
+
+## 4. Held state and later changes
+
+The current fed into X in the held state was first taken as the rise of the supply current once the detector gates were moved. That rise also counts the light-load bleed, which follows X, and at ff_hot without load some mismatch samples then settled with VOUT at 0.3 V, so their margins meant nothing. tb/loop.sp now finds by bisection the least current that keeps X from falling below its level without the boost. That current is 10.8 uA at ff_hot without load, 4.1 uA at ff_hot with 5 mA, and near zero at the other corners, where M2 carries MB's current at DC without moving X.
+
+The boost itself stays linear, with the changes listed in the note on a droop boost without small-signal gain (section 5), which also gives the boost margins of the kept design. The row stays pending with 17.5 degrees at ff_hot and 5 mA.
+
+A transient shows the boost engaged more deeply than the held state. On tb/ap_release.sp, when the clamp hands VOUT back to the FVF after the release at 4 us, VOUT is still falling by about 1 mV/ns, and N1 rises to 0.77 V at ss_hot against 0.50 V at rest. X then rings between 0.75 and 1.13 V with a period of 36 to 54 ns, and its peak-to-peak swing falls to 0.56 to 0.78 of itself per period. That is a log decrement of 0.25 to 0.58, a damping ratio of 0.04 to 0.09, and by PM of about 100 zeta some 4 to 9 degrees. VOUT rings at 14.0 mVpp from 200 to 400 ns after the release. The stage before the wire-load changes gave a decrement near 0.85 (about 13 degrees) and 12.3 mVpp in the same place. tb/loop.sp gives 63.5 degrees at ss_hot for its held state, so that state does not cover this hand-over. On the whole circuit the controller removes its units in a way that does not bring it about, and load_step shows 2.1 mVpp or less after its releases.
