@@ -13,8 +13,12 @@ module amaldo_ctrl (
   output logic        ready
 );
 
+  localparam int HoldCycles  = 8;
   localparam int CoarseAfter = 3;
   localparam int RearmAfter  = 16;
+  localparam int BlankAfterUp    = 2;
+  localparam int BlankAfterDown  = 3;
+  localparam int BlankAfterClear = 1;
 
   // --------------------------------------------------------------------------
   // Clocks
@@ -40,49 +44,53 @@ module amaldo_ctrl (
   );
 
   // --------------------------------------------------------------------------
-  // Start-up hold
-  // --------------------------------------------------------------------------
-
-  logic [3:0] hold;      // eight cycles, then run
-  logic       running;
-
-  assign running = hold[3];
-  assign ready   = running;
-
-  always_ff @(posedge gclk or negedge en) begin
-    if (!en)           hold <= '0;
-    else if (!running) hold <= hold + 4'd1;
-  end
-
-  // --------------------------------------------------------------------------
   // Cut-off flag
   // --------------------------------------------------------------------------
 
-  // cutoff is asynchronous. It is sampled on the rising edge of clk, with the
-  // comparator, and used on the falling edge, which leaves this flip-flop
-  // half a period to settle before the code registers read it.
+  // cutoff is asynchronous. It sets kill at once, which turns every switch
+  // off without waiting for the clock, and kill holds them off until the
+  // registers have been cleared. Otherwise the flag would fall as soon as
+  // MPA conducted again, and the switches would come back.
+  logic kill;
+  logic kill_load;
   logic cutoff_seen;
 
+  // kill is sampled on the rising edge of clk, with the comparator, and used
+  // on the falling edge, which leaves cutoff_seen half a period to settle
+  // before the code registers read it.
   always_ff @(negedge gclk or negedge en) begin
     if (!en) cutoff_seen <= 1'b0;
-    else     cutoff_seen <= cutoff;
+    else     cutoff_seen <= kill;
+  end
+
+  // One asynchronous load serves both the reset and the set, because the
+  // synthesis front end takes only one. It maps onto a flip-flop with set
+  // and reset.
+  assign kill_load = !en || cutoff;
+
+  always_ff @(posedge gclk or posedge kill_load) begin
+    if (kill_load)        kill <= en;
+    else if (cutoff_seen) kill <= 1'b0;
   end
 
   // --------------------------------------------------------------------------
   // Decision history
   // --------------------------------------------------------------------------
 
+  logic       running;
   logic       up;
   logic       last_up;
   logic [3:0] streak;   // equal decisions in a row, the last one included
   logic       armed;
   logic       coarse_last;
+  logic [1:0] blank;    // decisions still to drop after a coarse ramp began
   logic       same;
   logic       coarse_move;
   logic       take_back;
 
-  assign up   = cmp;
-  assign same = (up == last_up);
+  assign ready = running;
+  assign up    = cmp;
+  assign same  = (up == last_up);
 
   // A coarse move needs three equal decisions in a row while armed. The
   // first reversal after a coarse move takes that move back and disarms.
@@ -101,11 +109,13 @@ module amaldo_ctrl (
     for (int i = 1; i < 16; i++) lowest_run[i] = lowest_run[i-1] & bits[i];
   endfunction
 
+  logic [15:0] coarse_bits;
+  logic [14:0] fine_bits;
   logic [15:0] coarse_code;
   logic [14:0] fine_code;
 
-  assign coarse_code = lowest_run(coarse);
-  assign fine_code   = 15'(lowest_run({1'b0, fine}));
+  assign coarse_code = lowest_run(coarse_bits);
+  assign fine_code   = 15'(lowest_run({1'b0, fine_bits}));
 
   // --------------------------------------------------------------------------
   // Saturating code arithmetic
@@ -133,12 +143,7 @@ module amaldo_ctrl (
     fine_next      = fine_code;
     coarse_changed = 1'b0;
 
-    if (cutoff_seen) begin
-      // Large error: the array far exceeds the load, so the code empties at
-      // once rather than walking down.
-      coarse_next = '0;
-      fine_next   = '0;
-    end else if (coarse_move || take_back) begin
+    if (coarse_move || take_back) begin
       if (up && !coarse_full) begin
         coarse_next    = coarse_up;
         coarse_changed = 1'b1;
@@ -171,42 +176,80 @@ module amaldo_ctrl (
   // Switch speed
   // --------------------------------------------------------------------------
 
-  // slow makes the array ramp the coarse switches over some tens of ns. The
+  // slow makes the array ramp the coarse switches over about 120 ns. The
   // latch is open while clk is high, after the comparator has decided, and
-  // holds through the falling edge and the ramp that follows. Carries and
-  // borrows stay fast, so that a coarse unit and the fifteen fine units that
-  // replace it switch together.
+  // holds through the falling edge. It stays high through the blanked cycle
+  // that follows a ramp, so the ramp is never cut short. Carries and borrows
+  // stay fast, so that a coarse unit and the fifteen fine units that replace
+  // it switch together.
+  logic slow_held;
+
   always_latch begin
-    if (!en)        slow = 1'b0;
-    else if (!gclk) slow = cutoff_seen || coarse_move || take_back;
+    if (!en)        slow_held = 1'b0;
+    else if (!gclk) slow_held = cutoff_seen || blank != 0 || coarse_move || take_back;
   end
+
+  assign slow = slow_held || kill;
+
+  // --------------------------------------------------------------------------
+  // Outputs
+  // --------------------------------------------------------------------------
+
+  assign coarse = kill ? '0 : coarse_bits;
+  assign fine   = kill ? '0 : fine_bits;
 
   // --------------------------------------------------------------------------
   // Integrator
   // --------------------------------------------------------------------------
 
+  // While not running, streak counts the start-up hold, so the hold needs no
+  // counter of its own.
   always_ff @(posedge gclk or negedge en) begin
     if (!en) begin
-      coarse      <= '0;
-      fine        <= '0;
+      running     <= 1'b0;
+      coarse_bits <= '0;
+      fine_bits   <= '0;
       last_up     <= 1'b0;
       streak      <= '0;
       armed       <= 1'b1;
       coarse_last <= 1'b0;
+      blank       <= '0;
     end else if (!running) begin
-      coarse      <= '0;
-      fine        <= '0;
+      coarse_bits <= '0;
+      fine_bits   <= '0;
+      blank       <= '0;
+      if (streak >= HoldCycles - 1) begin
+        running <= 1'b1;
+        streak  <= '0;
+      end else begin
+        streak  <= streak + 4'd1;
+      end
+    end else if (cutoff_seen) begin
+      // Clear, with the switches already off since kill rose
+      coarse_bits <= '0;
+      fine_bits   <= '0;
+      last_up     <= up;
+      armed       <= 1'b1;
+      coarse_last <= 1'b0;
+      blank       <= coarse_empty ? 2'd0 : 2'(BlankAfterClear);
+      if (!same)               streak <= 4'd1;
+      else if (streak != 4'hf) streak <= streak + 4'd1;
+    end else if (blank != 0) begin
+      // Decisions taken while a coarse ramp is under way are dropped.
+      blank <= blank - 2'd1;
     end else begin
-      coarse      <= coarse_next;
-      fine        <= fine_next;
+      coarse_bits <= coarse_next;
+      fine_bits   <= fine_next;
       last_up     <= up;
       coarse_last <= coarse_changed && !take_back;
+      if (!coarse_changed) blank <= 2'd0;
+      else if (up)         blank <= 2'(BlankAfterUp);
+      else                 blank <= 2'(BlankAfterDown);
 
       if (!same)               streak <= 4'd1;
       else if (streak != 4'hf) streak <= streak + 4'd1;
 
-      if (cutoff_seen)                                      armed <= 1'b1;
-      else if (take_back)                                   armed <= 1'b0;
+      if (take_back)                                        armed <= 1'b0;
       else if (!armed && same && streak >= RearmAfter - 1)  armed <= 1'b1;
     end
   end

@@ -25,14 +25,17 @@ Cw_enb   enb   vss   20f
 Xbias    vin vss vref ena enb nbias pbias                     ldo_bias
 Xcore    vin vss vout vref x xr nbias ena enb                 ldo_core
 Xcmp     vin vss xr x clk up nbias pbias ena enb              ldo_comparator
-Xcut     vin vss x xr cutoff enb                              ldo_cutoff
+Xcut     vin vss x xr cutoff ena                              ldo_cutoff
 Xarray   vin vss vout c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 +        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+        slow nbias                                           ldo_array
++        slow cutoff nbias                                    ldo_array
 
 * estimated wire loads, core to comparator and cut-off detector
 Cw_x     x     vss   10f
 Cw_xr    xr    vss   10f
+
+* estimated wire load, cut-off detector to the controller and the array
+Cw_cut   cutoff vss  10f
 
 * ----------------------------------------------------------------------------
 * Controller

@@ -3,19 +3,31 @@
 * ----------------------------------------------------------------------------
 
 .subckt ldo_array vin vss vout c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13
-+ c14 c15 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 slow nbias
++ c14 c15 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 slow cutoff nbias
 
 * ----------------------------------------------------------------------------
 * Coarse driver bias
 * ----------------------------------------------------------------------------
 
-* fast, the enable of the full-speed drivers
+* fast, the enable of the full-speed drivers, low while slow or cutoff is
+* high. The controller empties the code at the moment cutoff reaches its own
+* input threshold, so the cutoff input here trips lower, near 0.5 V, through
+* a wide NMOS against a narrow PMOS. The fast pull-ups are then off before
+* any code bit falls.
 XMsn      fast  slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsp      fast  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMcn      fast  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp      sm    slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMcp      fast  cutoff sm    vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slowx, the complement of fast, on the fast pull-up enables
+XMxn      slowx fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMxp      slowx fast   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * pslow, 1 uA from nbias into a 2/1 diode, for the ramp pull-ups
-XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgk      gq    cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref sits one pfet_01v8 and one lvt diode below VIN at about 0.1 uA. An lvt
 * follower from a switch gate to the pull-down then stops near the gate
@@ -49,9 +61,9 @@ XCref     vref  vin    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMpi_c0   pc0   c0     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ramp pull-up, 2.7 uA from pslow, stronger because it starts where the
 * gate capacitance is largest
-XMpu_c0   gc0   pslow  pc0   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMpu_c0   gc0   pslow  pc0   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * ramp pull-down, 1 uA from nbias
-XMnd_c0   gc0   nbias  nc0   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnd_c0   gc0   nbias  nc0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * input of the ramp pull-down
 XMni_c0   nc0   c0     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * follower to the switch threshold
@@ -59,7 +71,7 @@ XMtp_c0   tc0   vref   gc0   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 * input of the follower
 XMtn_c0   tc0   c0     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * enable of the fast pull-up
-XMfe_c0   ec0   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c0   ec0   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * fast pull-up, stacked, so twice the width of the fine driver
 XMfp_c0   gc0   c0     ec0   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * fast pull-down, stacked likewise
@@ -70,180 +82,180 @@ XMfk_c0   kc0   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c0   vout  gc0    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c1   pc1   c1     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c1   gc1   pslow  pc1   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c1   gc1   nbias  nc1   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c1   gc1   pslow  pc1   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c1   gc1   nbias  nc1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c1   nc1   c1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c1   tc1   vref   gc1   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c1   tc1   c1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c1   ec1   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c1   ec1   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c1   gc1   c1     ec1   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c1   gc1   c1     kc1   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c1   kc1   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c1   vout  gc1    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c2   pc2   c2     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c2   gc2   pslow  pc2   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c2   gc2   nbias  nc2   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c2   gc2   pslow  pc2   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c2   gc2   nbias  nc2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c2   nc2   c2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c2   tc2   vref   gc2   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c2   tc2   c2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c2   ec2   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c2   ec2   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c2   gc2   c2     ec2   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c2   gc2   c2     kc2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c2   kc2   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c2   vout  gc2    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c3   pc3   c3     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c3   gc3   pslow  pc3   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c3   gc3   nbias  nc3   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c3   gc3   pslow  pc3   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c3   gc3   nbias  nc3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c3   nc3   c3     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c3   tc3   vref   gc3   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c3   tc3   c3     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c3   ec3   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c3   ec3   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c3   gc3   c3     ec3   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c3   gc3   c3     kc3   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c3   kc3   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c3   vout  gc3    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c4   pc4   c4     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c4   gc4   pslow  pc4   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c4   gc4   nbias  nc4   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c4   gc4   pslow  pc4   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c4   gc4   nbias  nc4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c4   nc4   c4     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c4   tc4   vref   gc4   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c4   tc4   c4     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c4   ec4   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c4   ec4   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c4   gc4   c4     ec4   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c4   gc4   c4     kc4   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c4   kc4   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c4   vout  gc4    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c5   pc5   c5     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c5   gc5   pslow  pc5   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c5   gc5   nbias  nc5   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c5   gc5   pslow  pc5   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c5   gc5   nbias  nc5   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c5   nc5   c5     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c5   tc5   vref   gc5   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c5   tc5   c5     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c5   ec5   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c5   ec5   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c5   gc5   c5     ec5   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c5   gc5   c5     kc5   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c5   kc5   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c5   vout  gc5    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c6   pc6   c6     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c6   gc6   pslow  pc6   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c6   gc6   nbias  nc6   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c6   gc6   pslow  pc6   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c6   gc6   nbias  nc6   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c6   nc6   c6     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c6   tc6   vref   gc6   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c6   tc6   c6     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c6   ec6   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c6   ec6   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c6   gc6   c6     ec6   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c6   gc6   c6     kc6   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c6   kc6   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c6   vout  gc6    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c7   pc7   c7     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c7   gc7   pslow  pc7   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c7   gc7   nbias  nc7   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c7   gc7   pslow  pc7   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c7   gc7   nbias  nc7   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c7   nc7   c7     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c7   tc7   vref   gc7   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c7   tc7   c7     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c7   ec7   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c7   ec7   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c7   gc7   c7     ec7   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c7   gc7   c7     kc7   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c7   kc7   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c7   vout  gc7    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c8   pc8   c8     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c8   gc8   pslow  pc8   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c8   gc8   nbias  nc8   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c8   gc8   pslow  pc8   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c8   gc8   nbias  nc8   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c8   nc8   c8     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c8   tc8   vref   gc8   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c8   tc8   c8     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c8   ec8   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c8   ec8   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c8   gc8   c8     ec8   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c8   gc8   c8     kc8   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c8   kc8   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c8   vout  gc8    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c9   pc9   c9     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c9   gc9   pslow  pc9   vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c9   gc9   nbias  nc9   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c9   gc9   pslow  pc9   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c9   gc9   nbias  nc9   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c9   nc9   c9     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c9   tc9   vref   gc9   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c9   tc9   c9     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c9   ec9   slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c9   ec9   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c9   gc9   c9     ec9   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c9   gc9   c9     kc9   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c9   kc9   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c9   vout  gc9    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c10  pc10  c10    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c10  gc10  pslow  pc10  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c10  gc10  nbias  nc10  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c10  gc10  pslow  pc10  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c10  gc10  nbias  nc10  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c10  nc10  c10    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c10  tc10  vref   gc10  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c10  tc10  c10    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c10  ec10  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c10  ec10  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c10  gc10  c10    ec10  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c10  gc10  c10    kc10  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c10  kc10  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c10  vout  gc10   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c11  pc11  c11    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c11  gc11  pslow  pc11  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c11  gc11  nbias  nc11  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c11  gc11  pslow  pc11  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c11  gc11  nbias  nc11  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c11  nc11  c11    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c11  tc11  vref   gc11  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c11  tc11  c11    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c11  ec11  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c11  ec11  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c11  gc11  c11    ec11  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c11  gc11  c11    kc11  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c11  kc11  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c11  vout  gc11   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c12  pc12  c12    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c12  gc12  pslow  pc12  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c12  gc12  nbias  nc12  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c12  gc12  pslow  pc12  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c12  gc12  nbias  nc12  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c12  nc12  c12    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c12  tc12  vref   gc12  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c12  tc12  c12    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c12  ec12  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c12  ec12  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c12  gc12  c12    ec12  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c12  gc12  c12    kc12  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c12  kc12  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c12  vout  gc12   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c13  pc13  c13    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c13  gc13  pslow  pc13  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c13  gc13  nbias  nc13  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c13  gc13  pslow  pc13  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c13  gc13  nbias  nc13  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c13  nc13  c13    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c13  tc13  vref   gc13  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c13  tc13  c13    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c13  ec13  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c13  ec13  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c13  gc13  c13    ec13  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c13  gc13  c13    kc13  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c13  kc13  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c13  vout  gc13   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c14  pc14  c14    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c14  gc14  pslow  pc14  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c14  gc14  nbias  nc14  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c14  gc14  pslow  pc14  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c14  gc14  nbias  nc14  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c14  nc14  c14    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c14  tc14  vref   gc14  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c14  tc14  c14    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c14  ec14  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c14  ec14  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c14  gc14  c14    ec14  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c14  gc14  c14    kc14  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c14  kc14  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsw_c14  vout  gc14   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c15  pc15  c15    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c15  gc15  pslow  pc15  vin  sky130_fd_pr__pfet_01v8     w=11   l=2    ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMnd_c15  gc15  nbias  nc15  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu_c15  gc15  pslow  pc15  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd_c15  gc15  nbias  nc15  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c15  nc15  c15    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c15  tc15  vref   gc15  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtn_c15  tc15  c15    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfe_c15  ec15  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMfe_c15  ec15  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfp_c15  gc15  c15    ec15  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c15  gc15  c15    kc15  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c15  kc15  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -354,6 +366,7 @@ Cw_gf13   gf13   vss  1f
 Cw_gf14   gf14   vss  1f
 Cw_slow   slow  vss  20f
 Cw_fast   fast  vss  20f
+Cw_slowx  slowx vss  20f
 Cw_pslow  pslow vss  20f
 Cw_vref   vref  vss  20f
 

@@ -2,7 +2,7 @@
 * ldo_cutoff.spice   flags MPA nearly cut off
 * ----------------------------------------------------------------------------
 
-.subckt ldo_cutoff vin vss x xr cutoff enb
+.subckt ldo_cutoff vin vss x xr cutoff ena
 
 * ----------------------------------------------------------------------------
 * Reference from the replica gate
@@ -38,9 +38,10 @@ XMop    cutoff sense  vin    vin  sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 a
 * Power-down
 * ----------------------------------------------------------------------------
 
-* X and XR sit at VIN, so both PMOS are off. SENSE is held low, which holds
-* CUTOFF high, and the controller is in reset.
-XMoff   sense  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* X and XR sit at VIN, so both PMOS are off. SENSE is held high, which holds
+* CUTOFF low, so that the array keeps its fast drivers, which hold every
+* switch gate at VIN. The controller is in reset and ignores the flag.
+XMoff   sense  ena    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

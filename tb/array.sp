@@ -32,14 +32,18 @@ XMnb   nbias nbias  0  0  sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.31 as=1.31 pd=9
 * ----------------------------------------------------------------------------
 * Swept as a DC voltage, one unit per volt, and decoded into thermometer code.
 * In the transient, with slow high, coarse unit 0 turns on at 0.1 us and off
-* at 0.3 us. With slow low it turns on at 0.7 us, a borrow to fine 15 follows
-* at 0.9 us, a carry back at 1.1 us, and it turns off at 1.2 us. Fine unit 0
-* turns on at 1.3 us and off at 1.45 us.
-Vcode  code  0  dc 0 pwl(0 0 0.1u 0 0.101u 1 0.3u 1 0.301u 0 0.7u 0 0.701u 1 0.9u 1 0.901u 0
-+                        1.1u 0 1.101u 1 1.2u 1 1.201u 0)
-Vfine  fine  0  dc 0 pwl(0 0 0.9u 0 0.901u 15 1.1u 15 1.101u 0 1.3u 0 1.301u 1 1.45u 1 1.451u 0)
-Vslow  lslow 0  dc 0 pwl(0 0 0.6u 0 0.601u {vdd})
+* at 0.5 us. With slow low it turns on at 1.1 us, a borrow to fine 15 follows
+* at 1.3 us, a carry back at 1.5 us, and it turns off at 1.6 us. Fine unit 0
+* turns on at 1.7 us and off at 1.85 us. Four coarse units turn on at 2 us.
+* cutoff rises 2 ns before 2.3 us, and slow rises as the code empties at
+* 2.3 us, as in a clear.
+Vcode  code  0  dc 0 pwl(0 0 0.1u 0 0.101u 1 0.5u 1 0.501u 0 1.1u 0 1.101u 1 1.3u 1 1.301u 0
++                        1.5u 0 1.501u 1 1.6u 1 1.601u 0 2u 0 2.001u 4 2.3u 4 2.301u 0)
+Vfine  fine  0  dc 0 pwl(0 0 1.3u 0 1.301u 15 1.5u 15 1.501u 0 1.7u 0 1.701u 1 1.85u 1 1.851u 0)
+Vslow  lslow 0  dc 0 pwl(0 0 1.0u 0 1.001u {vdd} 2.3u {vdd} 2.301u 0)
+Vcut   lcut  0  dc {vdd} pwl(0 {vdd} 2.297u {vdd} 2.298u 0)
 Xds    lslow slow vdrv 0 bench_drive
+Xdcut  lcut cutoff vdrv 0 bench_drive
 Blc0   lc0   0  v = {vdd} * u(0.5 - v(code))
 Blc1   lc1   0  v = {vdd} * u(1.5 - v(code))
 Blc2   lc2   0  v = {vdd} * u(2.5 - v(code))
@@ -108,7 +112,7 @@ Xdf14  lf14  f14  vdrv  0  bench_drive
 * Array
 * ----------------------------------------------------------------------------
 Xdut  vin 0 vout c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 slow nbias
++ f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 slow cutoff nbias
 + ldo_array
 
 .control
@@ -135,45 +139,45 @@ echo "fine_ratio = $&fine_ratio"
 
 * Edges, 10 to 90% of the unit current, and the time from the code edge
 * until the current is within 10% of its final value
-tran 0.05n 1.6u
+tran 0.05n 2.6u
 let iarr = i(vhold)
 meas tran c_off find iarr at=0.09u
-meas tran c_on find iarr at=0.29u
+meas tran c_on find iarr at=0.49u
 let c_10 = c_off + 0.1 * (c_on - c_off)
 let c_90 = c_off + 0.9 * (c_on - c_off)
 set c_10 = "$&c_10"
 set c_90 = "$&c_90"
 meas tran on_10 when iarr=$c_10 rise=1 td=0.1u
 meas tran on_90 when iarr=$c_90 rise=1 td=0.1u
-meas tran off_90 when iarr=$c_90 fall=1 td=0.3u
-meas tran off_10 when iarr=$c_10 fall=1 td=0.3u
+meas tran off_90 when iarr=$c_90 fall=1 td=0.5u
+meas tran off_10 when iarr=$c_10 fall=1 td=0.5u
 let coarse_on_ns = 1e9 * (on_90 - on_10)
 let coarse_off_ns = 1e9 * (off_10 - off_90)
-let done_on = on_90 - 0.1005u
-let done_off = off_10 - 0.3005u
-let coarse_done_ns = 1e9 * (done_on + done_off + abs(done_on - done_off)) / 2
+let coarse_on_done_ns = 1e9 * (on_90 - 0.1005u)
+let coarse_off_done_ns = 1e9 * (off_10 - 0.5005u)
 echo "coarse_on_ns = $&coarse_on_ns"
 echo "coarse_off_ns = $&coarse_off_ns"
-echo "coarse_done_ns = $&coarse_done_ns"
-meas tran fast_10 when iarr=$c_10 rise=1 td=0.7u
-meas tran fast_90 when iarr=$c_90 rise=1 td=0.7u
+echo "coarse_on_done_ns = $&coarse_on_done_ns"
+echo "coarse_off_done_ns = $&coarse_off_done_ns"
+meas tran fast_10 when iarr=$c_10 rise=1 td=1.1u
+meas tran fast_90 when iarr=$c_90 rise=1 td=1.1u
 let coarse_fast_ns = 1e9 * (fast_90 - fast_10)
 echo "coarse_fast_ns = $&coarse_fast_ns"
-meas tran f_on find iarr at=1.44u
+meas tran f_on find iarr at=1.84u
 let f_10 = c_off + 0.1 * (f_on - c_off)
 let f_90 = c_off + 0.9 * (f_on - c_off)
 set f_10 = "$&f_10"
 set f_90 = "$&f_90"
-meas tran fon_10 when iarr=$f_10 rise=1 td=1.3u
-meas tran fon_90 when iarr=$f_90 rise=1 td=1.3u
+meas tran fon_10 when iarr=$f_10 rise=1 td=1.7u
+meas tran fon_90 when iarr=$f_90 rise=1 td=1.7u
 let fine_on_ns = 1e9 * (fon_90 - fon_10)
 echo "fine_on_ns = $&fine_on_ns"
 
 * Borrow and carry: the charge outside the two settled currents, in units
 * of a coarse step for 1 ns
-meas tran b_before find iarr at=0.89u
-meas tran b_after find iarr at=1.09u
-meas tran k_after find iarr at=1.19u
+meas tran b_before find iarr at=1.29u
+meas tran b_after find iarr at=1.49u
+meas tran k_after find iarr at=1.59u
 let step = c_on - c_off
 let b_low = (b_before + b_after - abs(b_before - b_after)) / 2
 let b_high = (b_before + b_after + abs(b_before - b_after)) / 2
@@ -181,12 +185,25 @@ let k_low = (b_after + k_after - abs(b_after - k_after)) / 2
 let k_high = (b_after + k_after + abs(b_after - k_after)) / 2
 let b_out = (abs(iarr - b_low) + abs(iarr - b_high) - (b_high - b_low)) / 2
 let k_out = (abs(iarr - k_low) + abs(iarr - k_high) - (k_high - k_low)) / 2
-meas tran b_charge integ b_out from=0.9u to=1.0u
-meas tran k_charge integ k_out from=1.1u to=1.2u
+meas tran b_charge integ b_out from=1.3u to=1.4u
+meas tran k_charge integ k_out from=1.5u to=1.6u
 let borrow_ns = 1e9 * b_charge / step
 let carry_ns = 1e9 * k_charge / step
 echo "borrow_ns = $&borrow_ns"
 echo "carry_ns = $&carry_ns"
+
+* Clear of four units, 90 to 10% of their current, from the code edge
+meas tran k_on find iarr at=2.29u
+let k_90 = c_off + 0.9 * (k_on - c_off)
+let k_10 = c_off + 0.1 * (k_on - c_off)
+set k_90 = "$&k_90"
+set k_10 = "$&k_10"
+meas tran clear_90 when iarr=$k_90 fall=1 td=2.3u
+meas tran clear_10 when iarr=$k_10 fall=1 td=2.3u
+let clear_ns = 1e9 * (clear_10 - clear_90)
+let clear_done_ns = 1e9 * (clear_10 - 2.3005u)
+echo "clear_ns = $&clear_ns"
+echo "clear_done_ns = $&clear_done_ns"
 
 * all off, VOUT pulled to VSS and the bias off, as in power-down
 alter vhold dc = 0

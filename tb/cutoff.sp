@@ -13,8 +13,8 @@
 Vin    vin    0  {vdd}
 Vaux   vaux   0  {vdd}
 
-Venb   enb_s  0  {(1-en)*vdd}
-Renb   enb_s  enb  1k
+Vena   ena_s  0  {en*vdd}
+Rena   ena_s  ena  1k
 
 * ----------------------------------------------------------------------------
 * Pass-gate levels
@@ -41,10 +41,10 @@ Cx     x      vin  0.5p
 * ----------------------------------------------------------------------------
 * Detector and load
 * ----------------------------------------------------------------------------
-Xdut   vin 0 x xr cutoff enb  ldo_cutoff
+Xdut   vin 0 x xr cutoff ena  ldo_cutoff
 
-* the clock pin of a sky130_fd_sc_hd flip-flop and the wire to the controller
-Cload  cutoff 0  5f
+* the controller's input, three gates in the array and the wires to both
+Cload  cutoff 0  20f
 
 .control
 save v(x) v(cutoff) vin#branch vfin#branch
@@ -101,9 +101,9 @@ echo "release_ns = $&release_ns"
 alterparam en = 0
 reset
 tran 5n 500n
-meas tran out_min min v(cutoff) from=200n to=500n
+meas tran out_max max v(cutoff) from=200n to=500n
 meas tran ipd avg i(vin) from=200n to=500n
-let pd_out_v = out_min
+let pd_out_v = out_max
 let pd_na = -1e9 * ipd
 echo "pd_out_v = $&pd_out_v"
 echo "pd_na = $&pd_na"

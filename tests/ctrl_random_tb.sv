@@ -70,24 +70,28 @@ module ctrl_random_tb;
       repeat (4) void'($random(seed));
       target = {$random(seed)} % (MaxUnits + 1);
       force dut.sync        = $random(seed);
-      force dut.hold        = $random(seed);
+      force dut.running     = $random(seed);
+      force dut.kill        = $random(seed);
       force dut.cutoff_seen = $random(seed);
-      force dut.coarse      = $random(seed);
-      force dut.fine        = $random(seed);
+      force dut.coarse_bits = $random(seed);
+      force dut.fine_bits   = $random(seed);
       force dut.last_up     = $random(seed);
       force dut.streak      = $random(seed);
       force dut.armed       = $random(seed);
       force dut.coarse_last = $random(seed);
+      force dut.blank       = $random(seed);
       #0;
       release dut.sync;
-      release dut.hold;
+      release dut.running;
+      release dut.kill;
       release dut.cutoff_seen;
-      release dut.coarse;
-      release dut.fine;
+      release dut.coarse_bits;
+      release dut.fine_bits;
       release dut.last_up;
       release dut.streak;
       release dut.armed;
       release dut.coarse_last;
+      release dut.blank;
       failures[run] = 0;
       unknowns[run] = 0;
       settled_at    = 0;
@@ -98,29 +102,86 @@ module ctrl_random_tb;
     always @(posedge clk) cmp <= units < target;
 
     // Switch speed at each code update: a carry or borrow must be fast, and
-    // any other change of a proper coarse code slow.
+    // any other change of a proper coarse code slow. The update after a slow
+    // step up, and the three after a slow step down, must leave the code
+    // alone, unless they clear it.
     int   coarse_before;
     int   fine_before;
     logic slow_before;
     logic proper_before;
+    int   ramped;
+    int   ramp_before;
+    logic carry_or_borrow;
+
+    initial ramped = 0;
 
     always @(negedge clk) begin
       coarse_before = $countones(coarse);
       fine_before   = $countones(fine);
       slow_before   = slow;
+      ramp_before   = ramped;
       proper_before = ready && (coarse & (coarse + 16'd1)) == 0
                       && (fine & (fine + 15'd1)) == 0;
       #1;
+      ramped = ramp_before > 0 ? ramp_before - 1 : 0;
       if (proper_before && !$isunknown(coarse) && !$isunknown(fine)
-          && !$isunknown(slow_before) && $countones(coarse) != coarse_before) begin
-        if ((($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
-             || ($countones(coarse) == coarse_before - 1 && fine_before == 0 && fine == 15'h7fff))
-            == slow_before) begin
+          && !$isunknown(slow_before)) begin
+        if (ramp_before > 0 && units != 0
+            && ($countones(coarse) != coarse_before || $countones(fine) != fine_before)) begin
           failures[run]++;
-          $display("run %0d cycle %0d: coarse %0d to %0d, fine %0d to %0d, slow %b",
-                   run, cycle, coarse_before, $countones(coarse), fine_before,
-                   $countones(fine), slow_before);
+          $display("run %0d cycle %0d: the update after a coarse ramp moved the code", run, cycle);
         end
+        if ($countones(coarse) != coarse_before) begin
+          carry_or_borrow =
+              ($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
+              || ($countones(coarse) == coarse_before - 1 && fine_before == 0 && fine == 15'h7fff);
+          if (!carry_or_borrow) ramped = $countones(coarse) > coarse_before ? 1 : 3;
+          if (carry_or_borrow == slow_before) begin
+            failures[run]++;
+            $display("run %0d cycle %0d: coarse %0d to %0d, fine %0d to %0d, slow %b",
+                     run, cycle, coarse_before, $countones(coarse), fine_before,
+                     $countones(fine), slow_before);
+          end
+        end
+      end
+    end
+
+    // Cut-off: every switch off at once, with slow high, and still off after
+    // the next code update, which has either cleared the code or will be
+    // followed by a clear.
+    logic    held_off;
+    realtime cut_at;
+
+    initial held_off = 1'b0;
+
+    always @(posedge cutoff) begin
+      if (ready) begin
+        held_off = 1'b1;
+        cut_at   = $realtime;
+        #0.5;
+        if (units != 0 || slow !== 1'b1) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: cutoff left %0d units on, slow %b", run, cycle, units, slow);
+        end
+      end
+    end
+
+    always @(negedge clk) begin
+      #1;
+      if (held_off && $realtime > cut_at + 1.5) begin
+        held_off = 1'b0;
+        if (units != 0) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: %0d units on after the update that follows a cutoff",
+                   run, cycle, units);
+        end
+      end
+    end
+
+    always @(units) begin
+      if (held_off && units != 0) begin
+        failures[run]++;
+        $display("run %0d cycle %0d: %0d units back on before the clear", run, cycle, units);
       end
     end
 
