@@ -13,9 +13,9 @@ module amaldo_ctrl (
   output logic        ready
 );
 
-  localparam int HoldCycles  = 8;
-  localparam int CoarseAfter = 3;
-  localparam int RearmAfter  = 16;
+  localparam int HoldCycles      = 8;
+  localparam int CoarseAfter     = 3;
+  localparam int RearmAfter      = 16;
   localparam int BlankAfterUp    = 2;
   localparam int BlankAfterDown  = 3;
   localparam int BlankAfterClear = 1;
@@ -83,7 +83,7 @@ module amaldo_ctrl (
   logic [3:0] streak;   // equal decisions in a row, the last one included
   logic       armed;
   logic       coarse_last;
-  logic [1:0] blank;    // decisions still to drop after a coarse ramp began
+  logic [1:0] blank;    // decisions still to drop while a coarse unit ramps
   logic       same;
   logic       coarse_move;
   logic       take_back;
@@ -148,12 +148,15 @@ module amaldo_ctrl (
         coarse_next    = coarse_up;
         coarse_changed = 1'b1;
       end else if (up) begin
-        fine_next = '1;
+        // Coarse register full: the move becomes one fine step, so that
+        // the code never jumps by fifteen fine units at once.
+        if (!fine_full) fine_next = fine_up;
       end else if (!coarse_empty) begin
         coarse_next    = coarse_down;
         coarse_changed = 1'b1;
       end else begin
-        fine_next = '0;
+        // Coarse register empty: one fine step down, for the same reason.
+        if (!fine_empty) fine_next = fine_down;
       end
     end else if (up) begin
       if (!fine_full) begin
@@ -176,10 +179,10 @@ module amaldo_ctrl (
   // Switch speed
   // --------------------------------------------------------------------------
 
-  // slow makes the array ramp the coarse switches over about 120 ns. The
+  // slow makes the array ramp the coarse switches over 100 to 250 ns. The
   // latch is open while clk is high, after the comparator has decided, and
-  // holds through the falling edge. It stays high through the blanked cycle
-  // that follows a ramp, so the ramp is never cut short. Carries and borrows
+  // holds through the falling edge. It stays high through the blanked cycles
+  // that follow a ramp, so the ramp is never cut short. Carries and borrows
   // stay fast, so that a coarse unit and the fifteen fine units that replace
   // it switch together.
   logic slow_held;
@@ -235,7 +238,9 @@ module amaldo_ctrl (
       if (!same)               streak <= 4'd1;
       else if (streak != 4'hf) streak <= streak + 4'd1;
     end else if (blank != 0) begin
-      // Decisions taken while a coarse ramp is under way are dropped.
+      // A decision taken while a coarse unit ramps would see only part of
+      // the step, and a walk that overshoots by one more unit can cut MPA
+      // off at ff_hot, so the decision is dropped and nothing else moves.
       blank <= blank - 2'd1;
     end else begin
       coarse_bits <= coarse_next;

@@ -23,7 +23,10 @@ XMcp      fast  cutoff sm    vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0
 XMxn      slowx fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMxp      slowx fast   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* pslow, 1 uA from nbias into a 2/1 diode, for the ramp pull-ups
+* pslow, the gate line of the ramp pull-ups, 0.18 uA into a wide diode at
+* tt, so that a pull-up carries about 0.09 uA. While cutoff is high, XMgc
+* adds to the diode current and the pull-ups carry 0.24 uA, which clears the
+* array in about 60 ns rather than 200 ns.
 XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,20 +52,23 @@ XCref     vref  vin    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 1.5 mA at ff_hot, 1.98 V.
 *
 * Each gate has two drivers. While slow is high, starved devices ramp it, so
-* that a coarse move changes the unit current over about 20 ns and ends
-* within 45 ns of the code edge, before the next decision. The pull-down
-* first drops the gate through XMtp to the switch threshold, so the current
-* starts to move at the edge. While slow is low, a tri-state inverter twice
-* the size of the fine driver switches the gate in under 1 ns, for carries and
-* borrows, where a coarse unit and fifteen fine units must change together.
-* In power-down slow is low and the fast driver holds every gate at VIN.
+* that a coarse step up changes the unit current over 100 to 160 ns (10 to
+* 90%) and a step down over 120 to 250 ns. The controller drops the two
+* decisions after a step up and the three after a step down, so each ramp
+* ends before the next decision that it uses. The current follows an S
+* curve rather than a line, because the pull-down first drops the gate
+* through XMtp to just above the switch threshold and slows as the gate
+* nears VSS. While slow is low, a tri-state inverter twice the size of the
+* fine driver switches the gate in under 1 ns, for carries and borrows, where
+* a coarse unit and fifteen fine units must change together. In power-down
+* slow and cutoff are low and the fast driver holds every gate at VIN.
 
 * input of the ramp pull-up
 XMpi_c0   pc0   c0     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ramp pull-up, 2.7 uA from pslow, stronger because it starts where the
-* gate capacitance is largest
-XMpu_c0   gc0   pslow  pc0   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* ramp pull-down, 1 uA from nbias
+* ramp pull-up, 0.09 uA from pslow, weaker than the pull-down because a step
+* down comes while MPA carries little and the FVF output is softer
+XMpu_c0   gc0   pslow  pc0   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
+* ramp pull-down, 0.14 uA from nbias
 XMnd_c0   gc0   nbias  nc0   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * input of the ramp pull-down
 XMni_c0   nc0   c0     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,7 +88,7 @@ XMfk_c0   kc0   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c0   vout  gc0    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c1   pc1   c1     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c1   gc1   pslow  pc1   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c1   gc1   pslow  pc1   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c1   gc1   nbias  nc1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c1   nc1   c1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c1   tc1   vref   gc1   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,7 +100,7 @@ XMfk_c1   kc1   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c1   vout  gc1    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c2   pc2   c2     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c2   gc2   pslow  pc2   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c2   gc2   pslow  pc2   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c2   gc2   nbias  nc2   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c2   nc2   c2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c2   tc2   vref   gc2   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,7 +112,7 @@ XMfk_c2   kc2   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c2   vout  gc2    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c3   pc3   c3     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c3   gc3   pslow  pc3   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c3   gc3   pslow  pc3   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c3   gc3   nbias  nc3   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c3   nc3   c3     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c3   tc3   vref   gc3   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,7 +124,7 @@ XMfk_c3   kc3   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c3   vout  gc3    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c4   pc4   c4     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c4   gc4   pslow  pc4   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c4   gc4   pslow  pc4   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c4   gc4   nbias  nc4   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c4   nc4   c4     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c4   tc4   vref   gc4   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,7 +136,7 @@ XMfk_c4   kc4   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c4   vout  gc4    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c5   pc5   c5     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c5   gc5   pslow  pc5   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c5   gc5   pslow  pc5   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c5   gc5   nbias  nc5   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c5   nc5   c5     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c5   tc5   vref   gc5   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -142,7 +148,7 @@ XMfk_c5   kc5   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c5   vout  gc5    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c6   pc6   c6     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c6   gc6   pslow  pc6   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c6   gc6   pslow  pc6   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c6   gc6   nbias  nc6   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c6   nc6   c6     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c6   tc6   vref   gc6   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -154,7 +160,7 @@ XMfk_c6   kc6   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c6   vout  gc6    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c7   pc7   c7     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c7   gc7   pslow  pc7   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c7   gc7   pslow  pc7   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c7   gc7   nbias  nc7   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c7   nc7   c7     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c7   tc7   vref   gc7   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -166,7 +172,7 @@ XMfk_c7   kc7   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c7   vout  gc7    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c8   pc8   c8     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c8   gc8   pslow  pc8   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c8   gc8   pslow  pc8   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c8   gc8   nbias  nc8   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c8   nc8   c8     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c8   tc8   vref   gc8   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,7 +184,7 @@ XMfk_c8   kc8   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c8   vout  gc8    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c9   pc9   c9     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c9   gc9   pslow  pc9   vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c9   gc9   pslow  pc9   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c9   gc9   nbias  nc9   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c9   nc9   c9     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c9   tc9   vref   gc9   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,7 +196,7 @@ XMfk_c9   kc9   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c9   vout  gc9    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c10  pc10  c10    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c10  gc10  pslow  pc10  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c10  gc10  pslow  pc10  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c10  gc10  nbias  nc10  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c10  nc10  c10    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c10  tc10  vref   gc10  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -202,7 +208,7 @@ XMfk_c10  kc10  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c10  vout  gc10   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c11  pc11  c11    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c11  gc11  pslow  pc11  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c11  gc11  pslow  pc11  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c11  gc11  nbias  nc11  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c11  nc11  c11    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c11  tc11  vref   gc11  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -214,7 +220,7 @@ XMfk_c11  kc11  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c11  vout  gc11   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c12  pc12  c12    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c12  gc12  pslow  pc12  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c12  gc12  pslow  pc12  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c12  gc12  nbias  nc12  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c12  nc12  c12    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c12  tc12  vref   gc12  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -226,7 +232,7 @@ XMfk_c12  kc12  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c12  vout  gc12   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c13  pc13  c13    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c13  gc13  pslow  pc13  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c13  gc13  pslow  pc13  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c13  gc13  nbias  nc13  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c13  nc13  c13    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c13  tc13  vref   gc13  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -238,7 +244,7 @@ XMfk_c13  kc13  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c13  vout  gc13   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c14  pc14  c14    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c14  gc14  pslow  pc14  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c14  gc14  pslow  pc14  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c14  gc14  nbias  nc14  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c14  nc14  c14    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c14  tc14  vref   gc14  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -250,7 +256,7 @@ XMfk_c14  kc14  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 XMsw_c14  vout  gc14   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 XMpi_c15  pc15  c15    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpu_c15  gc15  pslow  pc15  vin  sky130_fd_pr__pfet_01v8     w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpu_c15  gc15  pslow  pc15  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMnd_c15  gc15  nbias  nc15  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMni_c15  nc15  c15    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtp_c15  tc15  vref   gc15  vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -112,6 +112,9 @@ module ctrl_random_tb;
     int   ramped;
     int   ramp_before;
     logic carry_or_borrow;
+    logic held_off;         // set by the cut-off check below
+
+    initial held_off = 1'b0;
 
     initial ramped = 0;
 
@@ -131,6 +134,15 @@ module ctrl_random_tb;
           failures[run]++;
           $display("run %0d cycle %0d: the update after a coarse ramp moved the code", run, cycle);
         end
+        // With the coarse register unchanged, the fine code moves by one
+        // unit at most, also where a coarse move meets a full or empty
+        // coarse register; only a cut-off clears it at once.
+        if ($countones(coarse) == coarse_before && !dut.kill && !held_off
+            && ($countones(fine) > fine_before + 1 || $countones(fine) < fine_before - 1)) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: fine %0d to %0d with coarse %0d unchanged",
+                   run, cycle, fine_before, $countones(fine), coarse_before);
+        end
         if ($countones(coarse) != coarse_before) begin
           carry_or_borrow =
               ($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
@@ -149,10 +161,7 @@ module ctrl_random_tb;
     // Cut-off: every switch off at once, with slow high, and still off after
     // the next code update, which has either cleared the code or will be
     // followed by a clear.
-    logic    held_off;
     realtime cut_at;
-
-    initial held_off = 1'b0;
 
     always @(posedge cutoff) begin
       if (ready) begin
