@@ -115,3 +115,109 @@ gives each failing case, its severity, the fix and the run that covers it.
        119 mV at any corner.
      - load_step steps 2 us and 0.3 us after a release, project row
        undershoot_release
+
+2. Review of the first circuit
+------------------------------
+
+The first circuit met every locked row on the schematic. It was then run
+through load steps at the four corners with its inner nodes probed, and the
+cases below were found in states that no row visited. The table gives each
+case, the fix and the run that now covers it. Figures are schematic unless
+the covering run says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 0 to 5 mA step 2 us after EN rises found the droop boost unarmed
+       (N1 at 0 V) and undershot 751 mV at ss_cold and 166 mV at tt.
+     - high
+     - Both detector resistors shortened to time constants of about 35 ns,
+       and the sink of PB gated from GN, so the soft start's ramp no longer
+       holds the detector gates off for microseconds.
+     - wake bench, project row undershoot_wake (at most 150 mV, every
+       corner)
+   * - V2
+     - A step 0.3 us after a release set off a growing 45 MHz burst of
+       95 mVpp while the clamp let go. The loop bench analysed only states
+       where the boost and the clamp rest.
+     - high
+     - A new clamp: M10 driven by C1 from VOUT and by the detector MCS,
+       with a follower holding NS below M10's threshold at rest, so the
+       clamp has no high-impedance integrator beside the FVF. The loop
+       bench holds the boost engaged and the clamp conducting.
+     - rows ring and ring_wake (at most 10 mVpp), fvf_margin (clamp state
+       included), boost_margin (pending at 17.4 deg at ff_hot, 5 mA)
+   * - V3
+     - A coarse register that powered up as 0000111100000000 never
+       drained, holding four units on at no load.
+     - high
+     - Each register is read as the thermometer code of its lowest run of
+       ones, so any pattern drains at the first gated edge.
+     - tests/ctrl_random_tb.sv from 200 seeded random states (unit tests,
+       CI), with a planted raw register that must fail
+   * - V4
+     - MCS tripped with mismatch. Two of 20 samples at ff_hot drew 1.6 and
+       1.8 mA at no load.
+     - high
+     - MCS W 4, L 0.18 against a 16 uA sink, 2.3 to 3.8 times its rest
+       current, as part of the new clamp of V2.
+     - ap_rest bench, rows clamp_rest and analog_rest (20 samples at tt
+       and ff_hot)
+   * - V5
+     - After a release the code unwound over 2 us, and its last coarse
+       steps moved VOUT by 45 to 49 mV.
+     - medium
+     - ldo_cutoff flags MPA below about 6% of its set current, and the
+       controller then clears the array at once and re-arms coarse moves.
+     - cutoff bench (rows cutoff_share, cutoff_delay), rows settle and
+       settle_wake (at most 25 mV)
+   * - V6
+     - At 1.62 V MPA, sized for 0.35 V of VSD, could not carry the step,
+       and VOUT sat 35 mV low for up to 1 us.
+     - medium
+     - MPA sized at VSD 0.22 V: 170 fingers of 2 um at L 0.25, N = 170,
+       RR lengthened so that the set current stays near 1.5 mA.
+     - rows settle, settle_wake, undershoot
+   * - V7
+     - Coarse units switched in under 1 ns and each coarse step bumped
+       VOUT by 33 to 56 mV.
+     - medium
+     - S-shaped coarse ramps of 100 to 250 ns from starved drivers while
+       the controller raises slow, and the decisions taken during a ramp
+       are dropped. Carries and borrows stay fast.
+     - array bench (rows coarse_ramp_on, coarse_ramp_off, carry_fast,
+       borrow_fast), rows ring and ring_wake
+   * - V8
+     - The comparator bench set its inputs near 0.67 to 1.43 V while X
+       sits at 0.37 to 0.98 V in the circuit.
+     - medium
+     - The bench sets its input level from a finger of MPR's shape at the
+       set-current density, servoed on the bench.
+     - comparator bench (rows comparator_decision, comparator_kickback,
+       comparator_offset)
+   * - V9
+     - C_B and Cd exceeded the 30 um side of the kit's MIM generator.
+     - medium
+     - C_B is four and Cd ten MIM units of 22.5 um.
+     - core layout (drc, lvs), rows loop_margin and fvf_margin
+   * - V10
+     - Wire loads on N1 and X were light, and load_step read MPA and MPR
+       by device names that an extracted netlist renumbers, giving 0.
+     - medium
+     - Wire loads taken from the first extraction until the core was
+       drawn. Benches read nets, and the loop bench stops when its probe
+       inside the core reads a value it cannot have.
+     - every row on the extracted core (signoff/core.toml and
+       signoff/amaldo.toml)
+   * - V11
+     - loop and replica_loop fed the core from ideal bias sources.
+     - medium
+     - Both benches take nbias and pbias from ldo_bias.
+     - rows loop_margin, fvf_margin, replica_margin

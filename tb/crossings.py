@@ -52,7 +52,7 @@ CROSSINGS = [
     ("ff, res and cap high, 85 C, 1.98 V",     "ff_rc_high", None),
 ]
 
-BLOCK_BENCHES = ["bias", "ea", "ap", "comparator", "array", "loop", "replica_loop"]
+BLOCK_BENCHES = ["bias", "ea", "ap", "comparator", "array", "cutoff", "loop", "replica_loop"]
 WHOLE_CIRCUIT = [("load_step", "ff, 85 C, 1.62 V")]
 
 # figures shown for benches that carry no row
