@@ -194,43 +194,4 @@ XMxup   x      ena    vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 XMsoff  vset   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcoff  ns     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* X, VSET and N1 take the extraction of the first layout, which had MPA at
-* 100 fingers. X is scaled for 170: the share along MPA's gate strap (110 of
-* its 170 um) by 170/100, the rest as extracted. Each load is placed to VSS,
-* which is the harder case for supply rejection. The rest are estimates at
-* 0.1 fF per um of metal1 and metal2 with straps and crossings. The MIM
-* bottom plates of C1, CC and CN sit on VOUT, so their plate loads are not
-* counted on NS, GP and GN.
-
-* X, 86 fF extracted at 100 fingers
-Cw_x    x      vss    125f
-
-* VSET, as extracted
-Cw_vset vset   vss    26f
-
-* N1, as extracted
-Cw_n1   n1     vss    24f
-
-* MCS and MCR to MKC and eight M10 gates, 70 um
-Cw_ns   ns     vss    7f
-
-* detector gates beside their capacitors, 30 um each
-Cw_gp   gp     vss    3f
-Cw_gn   gn     vss    3f
-
-* local bias to MP's resistor, MKS and MKS2, 40 um
-Cw_pb   pb     vss    4f
-
-* MFX to four MBL gates, 20 um
-Cw_gb   gb     vss    2f
-
-* damping diode to MDN, MSS and MPO, 30 um
-Cw_vg   vg     vss    3f
-
-* M2 to MSW, abutted
-Cw_d2   d2     vss    1f
-
 .ends ldo_ap

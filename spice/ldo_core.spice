@@ -29,12 +29,4 @@ Xear    vin vss vref vr eaor nbias ena enb         ldo_ea
 * C_B of the replica, 1 pF, 55 degrees or more of replica margin
 XCbr    eaor   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* EAO as extracted from the first layout, 180 fF of it the C_B plates' own
-* parasitic, which the MIM model leaves out
-Cw_eao  eao    vss    247f
-
 .ends ldo_core

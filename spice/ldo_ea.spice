@@ -33,6 +33,4 @@ XMload  out    mirror vin  vin  sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=4 ad=3.4
 XMoffo  out    enb    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=0.15     ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMoffm  mirror ena    vin  vin  sky130_fd_pr__pfet_01v8     w=1  l=0.15     ad=0.29 as=0.29 pd=2.58  ps=2.58
 
-* Estimated wire load
-Cw_out  out    vss  10f
 .ends ldo_ea

@@ -61,12 +61,4 @@ XMxrup  xr     ena    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 XMsroff vsetr  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMvroff vr     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* XR as extracted from the first layout, VSETR estimated
-Cw_xr    xr     vss    35f
-Cw_vsetr vsetr  vss    2f
-
 .ends ldo_replica

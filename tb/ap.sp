@@ -3,6 +3,7 @@
 * ap.sp   FVF stage alone on the bench load
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/ldo_ap.spice
 .include $ROOT/tb/load.spice
 
 * ----------------------------------------------------------------------------

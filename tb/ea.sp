@@ -3,6 +3,8 @@
 * ea.sp   error amplifier gain, slew, offset and recovery
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/ldo_ea.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

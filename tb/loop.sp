@@ -49,6 +49,8 @@ Vload  il     0  {iload}
 * the code is static, so the coarse drivers stay on their fast path
 Vslow  slows  0  0
 Rslow  slows  slow  1k
+Vcut   cuts   0  0
+Rcut   cuts   cutoff  1k
 Vc0    c0s  0  {vdd*(floor(code/16) >= 1 ? 1 : 0)}
 Rc0    c0s  c0  1k
 Vc1    c1s  0  {vdd*(floor(code/16) >= 2 ? 1 : 0)}
@@ -120,7 +122,7 @@ Xbias  vin  0  vref  ena  enb  nbias  pbias  ldo_bias
 Xcore  vin  0  vout  vref  x  xr  nbias  ena  enb  ldo_core
 Varray vout  vouta  0
 Xarray vin  0  vouta  c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14  slow  nbias  ldo_array
++      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14  slow  cutoff  nbias  ldo_array
 Xcmp   vin  0  xr  x  clk  up  nbias  pbias  ena  enb  ldo_comparator
 Cw_x   x    0  10f
 Cw_xr  xr   0  10f
@@ -168,6 +170,9 @@ op
 let probe = v(xcore.eao)
 if probe lt 0.3
   echo "Error: xcore.eao reads $&probe V, so the probe is not on the EA output"
+end
+if v(xcore.xap.n1) lt 0.2 or v(xcore.xap.ns) lt 0.1 or v(xcore.xap.gp) lt 0.1 or v(xcore.xap.gn) lt 0.1
+  echo "Error: n1, ns, gp or gn in xcore.xap reads near 0 V, so a probe is not on its net"
 end
 set best = 0
 if v(il) gt 0

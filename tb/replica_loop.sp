@@ -49,14 +49,17 @@ Ib     0  xcore.vr    dc 0  ac 0
 
 .control
 set num_threads=1
-save xr xcore.vr xcore.eaor @m.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id]
+save xr xcore.vr xcore.eaor
 op
 let vr_mv = v(xcore.vr)*1000
+
+* A probe name that misses the core makes a new node at 0 V without error.
+if v(xcore.vr) lt 1.0 or v(xcore.eaor) lt 0.3
+  echo "Error: xcore.vr or xcore.eaor reads near 0 V, so a probe is not on the replica"
+end
 let xr_v = v(xr)
-let mpr_ua = @m.xcore.xrep.xmpr.msky130_fd_pr__pfet_01v8[id]*1e6
 echo "vr_mv = $&vr_mv"
 echo "xr_v = $&xr_v"
-echo "mpr_ua = $&mpr_ua"
 
 ac dec 40 1k 10G
 let z11 = v(xcore.eaor)
