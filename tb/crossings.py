@@ -68,7 +68,7 @@ ROW = re.compile(r"^row (\S+), (met|missed|not measured)(.*)$")
 def run(bench, label, corner, at):
     out = os.path.join("build", "crossings", f"{bench}.{corner}.{(at or 'nominal').replace('=', '')}")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "-j", "1", "--out", out]
+               "--schematic", "-j", "1", "--out", out]
     if at:
         command += ["--at", at]
     result = subprocess.run(command, capture_output=True, text=True)
