@@ -27,7 +27,7 @@ set BAND_GAP    1.0       ;# between a column and its band
 set WELL_GAP    2.0       ;# between guard rings of unlike wells
 set CAP_ROW     7.0       ;# AP capacitors above the highest column
 set CAP_DROP    2.0       ;# plate risers end this far under their row
-set CD_GAP      4.0       ;# from C_B to the damping capacitor above it
+set CD_GAP      5.0       ;# from C_B to the damping capacitor above it
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -746,23 +746,27 @@ tap ear_load vin  [expr {$ear_right + 3.4}]
 # ----------------------------------------------------------------------------
 # Damping capacitor
 # ----------------------------------------------------------------------------
-# Cd is eight units above C_B, mirrored in pairs so that top plates face each
-# other.
+# Cd is ten units, eight in two rows above C_B and two beside its upper row,
+# mirrored in pairs so that top plates face each other. Their bottom plates
+# are VIN, kept apart from those of C_B.
 
 set cd_y [expr {[lindex $DEV(cb3,box) 3] + $CD_GAP}]
 set y $cd_y
 foreach row {{cd0 cd1 cd2 cd3} {cd4 cd5 cd6 cd7}} {
     set x 0
     foreach name $row mirror {1 0 1 0} {
-        lassign [mim $name $cb $cb dr vss $x $y $mirror] - - bx2 by2
+        lassign [mim $name $cb $cb dr vin $x $y $mirror] - - bx2 by2
         set x [expr {$bx2 + $CAP_GAP}]
     }
     set y [expr {$by2 + $CAP_GAP}]
 }
+foreach name {cd8 cd9} above {cd2 cd3} mirror {1 0} {
+    mim $name $cb $cb dr vin [lindex $DEV($above,box) 0] [lindex $DEV(cb3,box) 1] $mirror
+}
 
 # plates joined across each pair and up each column, bottom plates along the
-# lower row and down to those of C_B
-foreach {a b} {cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7} {
+# lower row and across the gap to the two units below it
+foreach {a b} {cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cd8 cd9} {
     lassign $DEV($a,plate) - py1 px2
     lassign $DEV($b,plate) px1
     hwire m4 dr [expr {$py1 + 10}] [expr {$px2 - 0.5}] [expr {$px1 + 0.5}] $WIRE
@@ -772,15 +776,15 @@ foreach {lower upper} {cd0 cd4 cd1 cd5 cd2 cd6 cd3 cd7} {
     lassign $DEV($upper,plate) - py1
     vwire m4 dr [expr {($px1 + $px2) / 2.0}] [expr {$py2 - 0.5}] [expr {$py1 + 0.5}] $WIRE
 }
-foreach {lower upper} {cd0 cd4 cd1 cd5 cd2 cd6 cd3 cd7 cb3 cd0 cb4 cd1} {
+foreach {lower upper} {cd0 cd4 cd1 cd5 cd2 cd6 cd3 cd7 cd8 cd2 cd9 cd3} {
     lassign $DEV($lower,box) bx1 - bx2 by2
     lassign $DEV($upper,box) - by1
-    vwire m3 vss [expr {($bx1 + $bx2) / 2.0}] [expr {$by2 - 0.5}] [expr {$by1 + 0.5}] $POWER
+    vwire m3 vin [expr {($bx1 + $bx2) / 2.0}] [expr {$by2 - 0.5}] [expr {$by1 + 0.5}] $POWER
 }
 foreach {a b} {cd0 cd1 cd1 cd2 cd2 cd3} {
     lassign $DEV($a,box) - by1 bx2
     lassign $DEV($b,box) bx1
-    hwire m3 vss [expr {$by1 + 3}] [expr {$bx2 - 0.5}] [expr {$bx1 + 0.5}] $POWER
+    hwire m3 vin [expr {$by1 + 3}] [expr {$bx2 - 0.5}] [expr {$bx1 + 0.5}] $POWER
 }
 
 # ----------------------------------------------------------------------------
@@ -814,15 +818,16 @@ set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 lassign [column $x 0 {
     {fet mbn    n 1    1    1 gn    pb    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
-    {fet mdr    n 4.2  0.15 2 vkm   vkm   vss   vss}
-    {fet mk     n 4.8  0.5  2 vk    n1    vin   vss}
-    {fet mn1    n 4.8  1    2 gn    n1    vss   vss}
+    {fet mdr    n 2.8  0.15 2 vkm   vkm   vss   vss}
+    {fet mk     n 4.8  0.5  4 vk    n1    vin   vss}
+    {fet mn1    n 4.8  1    4 gn    n1    vss   vss}
     {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
     {fet mdm    n 0.42 0.15 1 n1    pm    vss   vss}
-    {fet mb     n 4.2  0.15 3 n1    x     vss   vss}
+    {fet mb     n 4.2  0.15 3 n1    bc    vss   vss}
+    {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
     {res rdp    0.35 20.17 3  x     dm}
     {res rds    1.41 0.52  1  dm    dr}
-    {fet mp     p 4.8  0.5  4 gp    n1    vin   vin}
+    {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
     {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
@@ -910,7 +915,8 @@ foreach {name w top bottom} {
     drop $name $top $bottom [expr {$cap_y - $CAP_DROP}] {*}$free
 }
 
-# Cd down to a track under its block, which runs on to the spine of DR
+# Cd down to a track under its block, which runs on to the spine of DR, and
+# its bottom plates to the nearest VIN spine on a track above that
 lassign $DEV(cd1,plate) x1 py1
 lassign $DEV(cd2,plate) - - x2
 set x1 [expr {$x1 + 2}]
@@ -918,7 +924,15 @@ set x2 [expr {$x2 - 2}]
 set spine [lindex [lsort -real [lmap key [array names BAND dr,*] {set BAND($key)}]] 0]
 set yd [track dr $x1 $spine [expr {$cd_y - $CD_GAP / 2.0}] [expr {$cd_y - 0.8}] [expr {[lindex $DEV(cb3,box) 3] + 0.8}]]
 link dr $yd [list $spine] $x1
-foreach xv [list $x1 $x2] { vwire m4 dr $xv $yd [expr {$py1 + 0.5}] $WIRE }
+vwire m4 dr $x1 $yd [expr {$py1 + 0.5}] $WIRE
+vwire m4 dr $x2 [expr {[lindex $DEV(cd8,plate) 3] - 0.5}] [expr {$py1 + 0.5}] $WIRE
+
+lassign $DEV(cd3,box) bx1 - bx2
+set xv [expr {($bx1 + $bx2) / 2.0}]
+set spine [lindex [lsort -real [lmap key [array names BAND vin,*] {expr {$BAND($key) > $bx2 ? $BAND($key) : [continue]}}]] 0]
+set yv [track vin $xv $spine [expr {$cd_y - 1.0}] [expr {$cd_y - 0.8}] $yd]
+via v3 vin $xv $yv [expr {$POWER - 0.1}] [expr {$POWER - 0.1}]
+link vin $yv [list $spine] $xv
 
 # ----------------------------------------------------------------------------
 # Links and buses
