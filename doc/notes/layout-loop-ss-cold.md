@@ -23,13 +23,17 @@ At ss_cold, 1.62 V and 5 mA with the code at 0, MPA is at its limit in both netl
 
 None in the layout. MPA must carry 5 mA at a VSD of 0.22 V at ss_cold with the array at 0, which is a change to ldo_ap.
 
-ldo_ap now has 170 fingers in MPA, and the core configuration runs the whole-circuit loop bench (tb/loop.sp) on the redrawn core. At ss_cold with 5 mA and the code at 0, X sits at 0.22 V and VOUT at 1398.0 mV, and every case gives a value. The table below gives phase_margin_deg at each corner and load, on the extracted core and on the schematics with their estimated wire loads (`signoff sim signoff/core.toml loop --schematic`).
+ldo_ap now has 170 fingers in MPA, and the core configuration runs the whole-circuit loop bench (tb/loop.sp) on the redrawn core. At ss_cold with 5 mA and the code at 0, X sits at 0.22 V and VOUT at 1398.0 mV, and every case gives a value.
 
-| Corner | Load | Extracted (deg) | Schematic (deg) |
-|---|---|---|---|
-| tt | 0 | 63.6 | 61.9 |
-| tt | 5 mA | 78.4 | 78.8 |
-| ss_cold | 0 | 73.3 | 72.1 |
-| ss_cold | 5 mA | 76.2 | 76.7 |
-| ff_hot | 0 | 77.7 | 77.7 |
-| ff_hot | 5 mA | 74.9 | 75.1 |
+The table below gives phase_margin_deg and fvf_margin_deg at each corner and load for the stage of the second repair round (cascode MBC, Cd of ten units on VIN), on the extracted core and on the schematics with their estimated wire loads (`signoff sim ... loop --schematic`). The rows core_loop_margin and core_fvf_margin hold both figures to at least 45 degrees.
+
+| Corner | Load | AP extracted (deg) | AP schematic (deg) | FVF extracted (deg) | FVF schematic (deg) |
+|---|---|---|---|---|---|
+| tt | 0 | 62.7 | 62.3 | 63.2 | 61.9 |
+| tt | 5 mA | 76.4 | 77.3 | 72.4 | 72.9 |
+| ss_cold | 0 | 72.7 | 72.4 | 55.8 | 55.2 |
+| ss_cold | 5 mA | 73.7 | 74.8 | 81.2 | 80.8 |
+| ff_hot | 0 | 78.9 | 79.4 | 70.7 | 73.7 |
+| ff_hot | 5 mA | 75.0 | 75.6 | 63.7 | 64.6 |
+
+These runs used a copy of tb/loop.sp in build/ with the cutoff input of ldo_array tied to VSS, because the bench does not yet connect the port that the array gained in the ring repair. Without it every loop run stops on "Too few parameters for subcircuit type ldo_array".

@@ -17,8 +17,9 @@ The schematics need the changes below. They are not made here, since spice/ belo
 | spice/ldo_ap.spice | remove Cw_x, Cw_vset, Cw_n1, Cw_ns, Cw_gp, Cw_gn, Cw_pb, Cw_gb, Cw_vg, Cw_d2 | the drawn wiring replaces them |
 | spice/ldo_replica.spice | remove Cw_xr, Cw_vsetr | the same |
 | spice/ldo_ea.spice | remove Cw_out | the same |
+| spice/ldo_core.spice | remove Cw_eao | the same |
 
-With these lines removed in copies under build/, the drawn core passes drc (KLayout and Magic), and lvs reports 87 devices and 9 ports matched. The extracted netlist is written and simulated even while lvs fails, with the schematic's net names, so the loop figures do not wait for the change.
+With these lines removed in copies under build/, the drawn core of the second AP round (cascode MBC, Cd of ten units on VIN) passes drc (KLayout and Magic), and lvs reports 90 devices and 9 ports matched. The extracted netlist is written and simulated even while lvs fails, with the schematic's net names, so the loop figures do not wait for the change.
 
 ## 4. Extracted wiring
 
@@ -26,11 +27,11 @@ The table below compares the wiring capacitance that Magic extracts on the sensi
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
-| X | 104.4 | 30 |
-| XR | 40.5 | 10 |
-| VSET | 28.6 | 7 |
-| N1 | 25.3 | 6 |
-| NS | 81.0 | 7 |
-| EAO | 265.6 | 10 |
+| X | 107.7 | 125 |
+| XR | 40.1 | 35 |
+| VSET | 28.6 | 26 |
+| N1 | 34.0 | 24 |
+| NS | 80.9 | 7 |
+| EAO | 267.3 | 247 |
 
-Most of the load on X lies inside MPA, where the gate bus of 170 fingers runs beside the VIN and VOUT straps (45 fF to VIN, 28 fF to VOUT).
+Most of the load on X lies inside MPA, where the gate bus of 170 fingers runs beside the VIN and VOUT straps (45 fF to VIN, 28 fF to VOUT). N1 is 10 fF above its estimate because MP, MN1 and MK now have twice their former fingers, and the estimate was taken from the layout before that change.
