@@ -84,9 +84,10 @@ def run(bench, label, corner, at):
     return bench, label, " ".join(command), result.returncode, rows + shown, result.stdout + result.stderr
 
 
-def verdict(returncode, rows):
+def verdict(returncode, rows, output=""):
     if returncode != 0:
-        return "failed to run"
+        reasons = [line.strip() for line in output.splitlines() if "ngspice:" in line or "rror" in line]
+        return "failed to run" + (f" ({reasons[0][:120]})" if reasons else "")
     shown = [row for row in rows if isinstance(row, str)]
     rows = [row for row in rows if not isinstance(row, str)]
     if not rows:
@@ -136,8 +137,8 @@ def main(jobs):
         "     - Result",
     ]
     failures = 0
-    for bench, label, command, returncode, rows, _ in results:
-        text = verdict(returncode, rows)
+    for bench, label, command, returncode, rows, output in results:
+        text = verdict(returncode, rows, output)
         failures += any(word in text for word in ("missed", "failed", "not measured"))
         lines += [f"   * - {bench}", f"     - {label}", f"     - {text}"]
     lines += ["", "The commands were these, one for each line of the table.", "", "::", ""]
