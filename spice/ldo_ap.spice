@@ -17,8 +17,8 @@ XMpa    vout   x      vin    vin  sky130_fd_pr__pfet_01v8 w=340 l=0.25 nf=170 ad
 * common gate, short for a low VSG so that VSET stays above 0.35 V
 XM2     d2     vset   vout   vout sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* leg switch, a cascode while X is low, triode near the top
-XMsw    x      enb    d2     vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* leg switch, a cascode while X is low, triode near the top, open while parked
+XMsw    x      park   d2     vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Ib, 23 uA at 2 um per uA, 26 uA at the VDS of X, 30 uA with MB at rest
 XMib    x      nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=46 l=1 nf=2 ad=6.67 as=13.34 pd=46.58 ps=93.16
@@ -139,7 +139,7 @@ XMbc    x      vk     bc     vss  sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=6 ad=
 * the clamp's offset while it holds.
 
 * detector and threshold, L = 0.18 for less DIBL than M2's length
-XMcs    ns     vset   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMcs    ns     vset   cs     vout sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * coupling, bottom plate on VOUT, and the clamp, 4.5 mA at NS 0.9 V at tt
@@ -184,15 +184,82 @@ XMfx    vin    x      gb     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1
 XMgs    gb     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bleed
-XMbl    vout   gb     vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMbl    vout   gb     bs     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* bleed switch, open while HOLD is set
+* Until VSET has caught up, X sits at VIN or near VOUT, and MBL would then
+* empty VOUT in about 100 ns.
+XMbs    bs     holdb  vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
 
-XMxup   x      ena    vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X to VIN while parked
+XMxup   x      parkb  vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsoff  vset   enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcoff  ns     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* boost and clamp followers off, so that neither can pull on X or NS
+XMn1off n1     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgpoff gp     ena    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMvkoff vk     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMvcoff vkc    enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Start hold
+* ----------------------------------------------------------------------------
+* After EN rises VSET starts from VSS while VOUT may still be charged. The
+* clamp would then fight MPA, and M2, fully on, would drain VOUT into Ib.
+* HOLD is set while EN is low and opens the legs of MCS and MBL. MHD, half
+* of MCS against half of MCR, tells whether VSET has caught up with VOUT.
+* While HOLD is set and VSET lags, PARK also opens M2's leg and lifts X to
+* VIN, so VOUT keeps its charge and waits for VSET. On the first rise from
+* 0 V the same signal stops VOUT from running ahead of VSET.
+*
+* HOLD is cleared once VSET has caught up and MFL, one MPA finger on VOUT,
+* says that VOUT is near its final level, which keeps the clamp off through
+* the first rise. PARK uses the same detector output as the clear, so that
+* no band of VSET leaves the stage parked for good.
+
+* MCS leg switch
+XMcsw   cs     hold   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VSET detector, one finger of MCS against 8 uA, half of MCR
+* The inverter's pull-up is cut in power-down and HDB is held low, so the
+* stage wakes parked and HOLD cannot clear before MHD has seen VOUT.
+XMhd    hd     vset   vout   vout sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhs    hd     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMhi    hdb    hd     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhp    hdb    hd     hpe    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhpe   hpe    enb    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhoff  hdb    enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* floor detector, high while MPA with its gate at VOUT would carry 170 uA
+XMfl    fl     vout   vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfs2   fl     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfi1   flok   fl     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfi2   flok   fl     vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold = not (ena and (holdb or (hdb and flok)))
+XMln1   hold   ena    ln1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMln2   ln1    holdb  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMln3   ln1    hdb    ln3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMln4   ln3    flok   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlp1   hold   ena    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlp2   hold   holdb  lp2    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlp3   lp2    hdb    vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlp4   lp2    flok   vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMli1   holdb  hold   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMli2   holdb  hold   vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* park = hold and not hdb, HDB being low in power-down
+XMpn1   park   holdb  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpn2   park   hdb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpp1   pp1    holdb  vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpp2   park   hdb    pp1    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpi1   parkb  park   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpi2   parkb  park   vin    vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

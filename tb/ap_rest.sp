@@ -35,7 +35,7 @@ Roff   off_s  off  1k
 Xbias  vin  0  vref  ena  enb  nbias  pbias  ldo_bias
 Xcore  vin  0  vout  vref  x  xr  nbias  ena  enb  ldo_core
 Xarray vin  0  vout  off off off off off off off off off off off off off off off off
-+      off off off off off off off off off off off off off off off  off  nbias  ldo_array
++      off off off off off off off off off off off off off off off  off  off  nbias  ldo_array
 Xcmp   vin  0  xr  x  clk  up  nbias  pbias  ena  enb  ldo_comparator
 Cw_x   x    0  10f
 Cw_xr  xr   0  10f
