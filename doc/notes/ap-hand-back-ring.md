@@ -18,7 +18,7 @@ With the controller and array of the ring repair merged, the ring rows miss on l
 | Corner  | load_step ring, before / after | wake ring, before / after | ripple_heavy, before / after |
 |---------|--------------------------------|---------------------------|------------------------------|
 | tt      | 17.6 / 17.3                    | 12.0 / 12.1               | 2.5 / 2.5                    |
-| ss_cold | 33.9 / 32.4                    |  — / 28.0                 | 3.3 / 2.7                    |
+| ss_cold | 33.9 / 32.4                    |  — / 28.0                 | 3.3 / 3.3                    |
 | ss_hot  | 15.4 / 11.8                    |  — / 13.4                 | 16.8 / 16.9                  |
 | ff_hot  | 29.7 / 30.8                    | 29.6 / 30.7               | 7.6 / 7.6                    |
 
