@@ -188,7 +188,8 @@ XMbl    vout   gb     bs     vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.
 
 * bleed switch, open while HOLD is set
 * Until VSET has caught up, X sits at VIN or near VOUT, and MBL would then
-* empty VOUT in about 100 ns. As wide as MBL, so the bleed keeps its current.
+* empty VOUT in about 100 ns. As wide as MBL, so that it takes
+* little of the bleed's VGS.
 XMbs    bs     holdb  vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * ----------------------------------------------------------------------------
@@ -222,7 +223,9 @@ XMvcoff vkc    enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * the first rise. PARK uses the same detector output as the clear, so that
 * no band of VSET leaves the stage parked for good.
 
-* MCS leg switch, as wide as MCS, so the detector keeps its threshold
+* MCS leg switch, as wide as MCS. Its drop takes a little of the detector's
+* VSG, which may be why the overshoot after a release rose from 249 to
+* 277 mV at tt (load_step), an effect not separated from the others.
 XMcsw   cs     hold   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VSET detector, one finger of MCS against 8 uA, half of MCR
