@@ -73,7 +73,7 @@ blocks: all
 
 # Block benches at the crossed corners, outside CI; writes doc/crossings.rst
 JOBS ?= 2
-crossings: all
+crossings: all layout
 	$(PYTHON) tb/crossings.py $(JOBS)
 
 test:

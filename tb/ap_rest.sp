@@ -43,17 +43,28 @@ Cw_xr  xr   0  10f
 Xload  vout 0  set  bench_load
 Iset   0    set  0
 
+* Clamp current from a bench copy of M10 on the core's NS and VOUT, because
+* an extracted core has no device names to probe. The copy's own mismatch is
+* about 0.8 mV of threshold sigma at this size.
+Ens    nsc  0  xcore.xap.ns  0  1
+Evo    voc  0  vout          0  1
+XMc10  voc  nsc  0  0  sky130_fd_pr__nfet_01v8 w=96 l=0.18 nf=8 ad=13.92 as=17.4 pd=97.16 ps=121.45
+
 * The operating point starts the transient, which settles the integrating
 * nodes of the clamp and the error amplifiers before the average is taken.
 .control
 set num_threads=1
-save vin#branch vout @m.xcore.xap.xm10.msky130_fd_pr__nfet_01v8[id]
+save vin#branch vout evo#branch xcore.xap.ns
 tran 2n 1.5u
 meas tran isup avg i(vin) from=1u to=1.5u
-meas tran iclamp avg @m.xcore.xap.xm10.msky130_fd_pr__nfet_01v8[id] from=1u to=1.5u
+meas tran iclamp avg i(evo) from=1u to=1.5u
+meas tran nsrest avg v(xcore.xap.ns) from=1u to=1.5u
+if nsrest lt 0.1
+  echo "Error: xcore.xap.ns reads $&nsrest V, so the probe is not on the clamp gate"
+end
 meas tran vrest avg v(vout) from=1u to=1.5u
 let analog_ua = -isup*1e6
-let clamp_ua = iclamp*1e6
+let clamp_ua = -iclamp*1e6
 let vout_mv = vrest*1000
 echo "analog_ua = $&analog_ua"
 echo "clamp_ua = $&clamp_ua"
