@@ -221,3 +221,85 @@ the covering run says otherwise.
      - medium
      - Both benches take nbias and pbias from ldo_bias.
      - rows loop_margin, fvf_margin, replica_margin
+
+3. Review of the repaired circuit
+---------------------------------
+
+The repaired AP stage, controller and array were handed, with the
+specification and the architecture, to a reviewer who tried to break them
+on the schematic before the core was drawn. A later run of the whole
+circuit with the core extracted added case L1. The table below gives each
+case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Three benches still instantiated ldo_array with its old ports and
+       stopped with an ngspice error.
+     - medium
+     - Every bench passes the array's slow and cutoff ports.
+     - every row that these benches carry
+   * - B2
+     - After EN fell from 1 mA the supply current decayed over
+       milliseconds (399 uA 1 us after, 9.1 uA at 50 us at tt), because
+       VKC, VK and N1 had no power-down level.
+     - medium
+     - Switches hold N1, VK and VKC at VSS and GP at VIN while EN is low.
+     - ap_off bench, project row off_current (at most 5 uA, 2 to 3 us
+       after EN falls)
+   * - B3
+     - EN falling just after a 5 mA release drew 8.9 mA from VIN for
+       about 100 ns, with MPA and M10 both on.
+     - medium
+     - A start hold, set while EN is low, opens the leg of the clamp's
+       detector MCS, so M10 cannot fire while VSET is grounded.
+     - ap_off bench, project row off_peak (at most 5 mA)
+   * - B4
+     - EN low for 60 or 300 ns and high again crowbarred 13 to 17 mA for
+       about 0.6 us and dipped VOUT by up to 290 mV.
+     - medium
+     - While the hold is set and VSET lags VOUT, M2's leg opens and X is
+       lifted to VIN (park), so VOUT keeps its charge until VSET has
+       caught up.
+     - ap_blink bench, project rows blink_peak (at most 5 mA) and
+       blink_dip (at most 150 mV)
+   * - B5
+     - The first wake-up charged VOUT as an inrush, MPA and M10 each up to
+       5 mA at tt.
+     - low
+     - The same hold keeps the clamp off through the first rise. M2 still
+       conducts in reverse into the empty VOUT, so the wake-up is not a
+       pure soft start (4.2 mA peak at ss_cold).
+     - ap_blink bench, project row wake_inrush (at most 5 mA)
+   * - B6
+     - A coarse move with the coarse register empty emptied a full fine
+       register, dropping 15 fine units in one edge.
+     - medium
+     - A coarse move at a full or empty coarse register steps the fine
+       code by one.
+     - tests/ctrl_random_tb.sv (fine code moves by one unit at most
+       while the coarse register holds)
+   * - B7
+     - A supply step of 0.36 V in 10 ns at ss_hot and 5 mA dipped VOUT to
+       0.973 V and lifted it to 1.682 V.
+     - low
+     - None beyond the damping capacitor's plates on VIN. The step now
+       gives 1.271 to 1.659 V at ss_hot (ap_supply bench, schematic). No
+       row of the specification sets a limit for it.
+     - ap_supply bench, figures only
+   * - L1
+     - A partial release (5 to 3.4 mA or to 2.5 mA) trips the cut-off
+       flag, which clears the whole array, so MPA then takes the remaining
+       load as a step: dips of 55 to 105 mV after a fall of the load
+       (core extracted, ss_hot).
+     - low
+     - Open. Every dip stays within the 150 mV undershoot bound. A
+       proportional unwind is described in the note on partial releases.
+     - run once outside CI, recorded in the note
