@@ -241,7 +241,7 @@ case, the fix and the run that covers it.
      - Fix
      - Covered by
    * - B1
-     - Three benches still instantiated ldo_array with its old ports and
+     - Benches still instantiated ldo_array with its old ports and
        stopped with an ngspice error.
      - medium
      - Every bench passes the array's slow and cutoff ports.
