@@ -795,7 +795,8 @@ set x [expr {max($ear_right, [lindex $DEV(cd3,box) 2]) + $AP_GAP}]
 
 # bleed, damping and X, with MPA across the column and its band
 lassign [column $x 0 {
-    {fet mbl    n 5    0.15 4 gb    vout  vss   vss}
+    {fet mbs    n 5    0.15 4 holdb bs    vss   vss}
+    {fet mbl    n 5    0.15 4 gb    vout  bs    vss}
     {fet mgs    n 1    1    1 nbias gb    vss   vss}
     {fet mfx    n 4    0.5  1 x     vin   gb    vss}
     {fet mdg    n 1    0.5  1 vg    vg    dm    vss}
@@ -804,8 +805,8 @@ lassign [column $x 0 {
     {fet mss    p 0.72 0.5  1 x     vg    vin   vin}
     {fet mpo    p 2    0.5  1 pm    vg    vin   vin}
     {fet mpm    p 2    0.5  1 pm    pm    vin   vin}
-    {fet mxup   p 1    0.15 1 ena   x     vin   vin}
-    {fet msw    p 4    0.15 1 enb   x     d2    vin}
+    {fet mxup   p 1    0.15 1 parkb x     vin   vin}
+    {fet msw    p 4    0.15 1 park  x     d2    vin}
 }] right top1 names
 set mpa_y [expr {$top1 + $WELL_GAP}]
 set top1 [lindex [pass mpa $x $mpa_y] 3]
@@ -816,6 +817,8 @@ set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 
 # droop boost, damping resistors and the PMOS of the clamp
 lassign [column $x 0 {
+    {fet mn1off n 0.42 0.15 1 enb   n1    vss   vss}
+    {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
     {fet mbn    n 1    1    1 gn    pb    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
     {fet mdr    n 2.8  0.15 2 vkm   vkm   vss   vss}
@@ -827,6 +830,7 @@ lassign [column $x 0 {
     {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
     {res rdp    0.35 20.17 3  x     dm}
     {res rds    1.41 0.52  1  dm    dr}
+    {fet mgpoff p 0.42 0.18 1 ena   gp    vin   vin}
     {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
     {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
@@ -849,7 +853,9 @@ lassign [column $x 0 {
     {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
     {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
     {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
-    {fet mcs    p 2    0.18 2 vset  ns    vout  vout}
+    {fet mcsw   p 4    0.15 1 hold  cs    vout  vout}
+    {fet mcs    p 2    0.18 2 vset  ns    cs    vout}
+    {fet mhd    p 2    0.18 1 vset  hd    vout  vout}
     {fet m2a    p 10   0.15 1 vset  d2    vout  vout}
     {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
     {fet m2b    p 10   0.15 1 vset  d2    vout  vout}
@@ -858,6 +864,7 @@ set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GA
 
 # overshoot clamp with M10 around MG0, and the hold-off of the EA
 lassign [column $x 0 {
+    {fet mhs    n 8    1    2 nbias hd    vss   vss}
     {fet mcr    n 8    1    4 nbias ns    vss   vss}
     {fet mcoff  n 0.42 0.15 1 enb   ns    vss   vss}
     {fet m10a   n 12   0.18 4 ns    vout  vss   vss}
@@ -865,6 +872,7 @@ lassign [column $x 0 {
     {fet m10b   n 12   0.18 4 ns    vout  vss   vss}
     {fet mkc    n 12   1    4 vkc   vin   ns    vss}
     {fet mkc0   n 8    1    2 vkc   vkc   vrest vss}
+    {fet mvcoff n 0.42 0.15 1 enb   vkc   vss   vss}
     {fet mw1    n 2    0.18 1 ns    w1    wl    vss}
     {fet mwl    n 8    1    1 nbias wl    vss   vss}
 }] right top4 names
@@ -879,12 +887,41 @@ lassign [column $x 0 {
 }] right top5 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
+# start hold: floor and VSET detectors, HOLD latch and PARK gate
+lassign [column $x 0 {
+    {fet mfs2   n 2    1    1 nbias fl    vss   vss}
+    {fet mfi1   n 0.42 0.15 1 fl    flok  vss   vss}
+    {fet mhi    n 1    0.15 1 hd    hdb   vss   vss}
+    {fet mhoff  n 0.42 0.15 1 enb   hdb   vss   vss}
+    {fet mln1   n 0.42 0.15 1 ena   hold  ln1   vss}
+    {fet mln2   n 0.42 0.15 1 holdb ln1   vss   vss}
+    {fet mln3   n 0.42 0.15 1 hdb   ln1   ln3   vss}
+    {fet mln4   n 0.42 0.15 1 flok  ln3   vss   vss}
+    {fet mli1   n 0.42 0.15 1 hold  holdb vss   vss}
+    {fet mpn1   n 0.42 0.15 1 holdb park  vss   vss}
+    {fet mpn2   n 0.42 0.15 1 hdb   park  vss   vss}
+    {fet mpi1   n 0.42 0.15 1 park  parkb vss   vss}
+    {fet mpi2   p 0.42 0.18 1 park  parkb vin   vin}
+    {fet mpp1   p 0.42 0.18 1 holdb pp1   vin   vin}
+    {fet mpp2   p 0.42 0.18 1 hdb   park  pp1   vin}
+    {fet mli2   p 0.42 0.18 1 hold  holdb vin   vin}
+    {fet mlp1   p 0.42 0.18 1 ena   hold  vin   vin}
+    {fet mlp2   p 0.42 0.18 1 holdb hold  lp2   vin}
+    {fet mlp3   p 0.42 0.18 1 hdb   lp2   vin   vin}
+    {fet mlp4   p 0.42 0.18 1 flok  lp2   vin   vin}
+    {fet mhp    p 0.42 1    1 hd    hdb   hpe   vin}
+    {fet mhpe   p 0.42 0.18 1 enb   hpe   vin   vin}
+    {fet mfi2   p 0.42 0.18 1 fl    flok  vin   vin}
+    {fet mfl    p 2    0.25 1 vout  fl    vin   vin}
+}] right top6 names
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
+
 # ----------------------------------------------------------------------------
 # Capacitors of the AP stage and replica
 # ----------------------------------------------------------------------------
 # A row above the columns, bottom plates on VOUT for C1, CC and CN
 
-set cap_y [expr {max($top1, $top2, $top3, $top4, $top5) + $CAP_ROW}]
+set cap_y [expr {max($top1, $top2, $top3, $top4, $top5, $top6) + $CAP_ROW}]
 set x [expr {$x - $CAP_GAP}]
 set used [lsort -unique -real [lmap key [array names SPINE] {lindex [split $key ,] 1}]]
 foreach {name w top bottom} {
