@@ -9,7 +9,7 @@ The signal path is shown below.
 ```
           VIN ──┬──────────────────┬──────────────────────────┐
                 │                  │                          │
-         ldo_array (16 coarse,     │ ldo_ap: MPA, gate X      │ ldo_replica: MPR = MPA/100
+         ldo_array (16 coarse,     │ ldo_ap: MPA, gate X      │ ldo_replica: MPR = MPA/170
          15 fine pfet units)       │  M2 (common gate) ← VSET │  gate XR, output VR, load RR
                 │                  │                          │
   VOUT ─────────┴──────────────────┴── VOUT ── 100 pF, load   │
@@ -17,7 +17,8 @@ The signal path is shown below.
   ldo_ea (main):    VREF, VOUT → EAO → follower → VSET
   ldo_ea (replica): VREF, VR → EAOR → follower → VSETR
   ldo_comparator:   preamp and StrongARM latch, X against XR on CLK rising → up
-  amaldo_ctrl:      up, EN, CLK → coarse[15:0], fine[14:0], READY
+  ldo_cutoff:       MPA nearly off (X against XR) → cutoff
+  amaldo_ctrl:      up, cutoff, EN, CLK → coarse[15:0], fine[14:0], slow, READY
   ldo_bias:         VREF (gate only), EN → nbias, pbias
 ```
 
@@ -25,15 +26,16 @@ The blocks are hand-written ngspice subcircuits in spice/, one a file. The contr
 
 | Block | File | Contents |
 |---|---|---|
-| ldo_ap | spice/ldo_ap.spice | pass device MPA, common-gate M2, Ib, level-shift follower, damping of X, droop-triggered pull-down, overshoot clamp |
-| ldo_replica | spice/ldo_replica.spice | MPR, one finger of MPA, with its own FVF and load RR |
+| ldo_ap | spice/ldo_ap.spice | pass device MPA (170 fingers), common-gate M2, Ib, level-shift follower, damping of X, droop boost, overshoot clamp with EA hold-off, light-load bleed, start hold |
+| ldo_replica | spice/ldo_replica.spice | MPR, one of MPA's 170 fingers, with its own FVF and load RR |
 | ldo_ea | spice/ldo_ea.spice | NMOS-input five-transistor OTA with a pfet_01v8_lvt mirror, used twice |
 | ldo_comparator | spice/ldo_comparator.spice | PMOS-input preamp, StrongARM latch, SR latch |
-| ldo_array | spice/ldo_array.spice | 16 coarse and 15 fine switches with their drivers |
+| ldo_array | spice/ldo_array.spice | 16 coarse and 15 fine switches, with ramped drivers for coarse moves |
+| ldo_cutoff | spice/ldo_cutoff.spice | flag for MPA below about 6% of its set current, which clears the code |
 | ldo_bias | spice/ldo_bias.spice | reference current from VREF through a poly resistor, bias lines |
 | ldo_core | spice/ldo_core.spice | ldo_ap, ldo_replica, both EAs and their compensation |
 | amaldo | spice/amaldo.spice | top level: enable and READY drivers, VOUT pull-down |
-| amaldo_ctrl | rtl/amaldo_ctrl.sv | coarse and fine integrator, EN synchroniser, start-up hold, clock gate |
+| amaldo_ctrl | rtl/amaldo_ctrl.sv | coarse and fine integrator, EN synchroniser, start-up hold, clock gate, ramp blanking |
 
 ## 2. Pins
 
@@ -93,9 +95,16 @@ The tools are those of the machine image: ngspice 45 with d_cosim, Icarus Verilo
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which `.ci/run` prints at its end with its total CPU time.
 
-`make blocks` runs the block testbench of ldo_ap, which no row uses, at every corner.
+Other targets, outside CI:
 
-The CI run of 2026-12-21 that made the figures of section 3 took 982 s of CPU time in all (131 s of wall time for the sign-off on 8 cores), so about 8 minutes on 2 cores.
+| Target | Does |
+|---|---|
+| `make layout` | draws the core with layout/ldo_core.tcl into build/layout/ldo_core.gds |
+| `make png` | refreshes doc/ldo_core.png from that GDS |
+| `make blocks` | runs the AP stage's block benches ap and ap_release at every corner |
+| `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
+
+CI_TIME_PARAGRAPH
 
 ## 5. Files
 
@@ -106,5 +115,6 @@ The CI run of 2026-12-21 that made the figures of section 3 took 982 s of CPU ti
 | flow/ | synthesis script and the generator of the controller's SPICE views |
 | tb/ | testbenches, the bench load and the figure code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the figure code |
+| layout/ | Magic script of the core and the generator of its picture |
+| doc/ | design review, crossings table, design notes, picture of the core's layout |
+| tests/ | unit tests of the figure code and the controller, planted faults, test cases |
