@@ -149,6 +149,11 @@ proc place {cell x y {orient 0}} {
 
 array set DEV {}
 
+# Devices whose odd strips carry metal only over their upper quarter and
+# even strips only over their lower quarter, with the odd net's strap on
+# top. It keeps the drain metal of the droop boost clear of its source metal.
+set APART {mp mk mn1}
+
 proc mos {name model w l gates strips body x y} {
     global DEV STRAP BUS RAIL OVERHANG
     set nf [llength $gates]
@@ -161,13 +166,19 @@ proc mos {name model w l gates strips body x y} {
         if {!$is && $g ni $inputs} { lappend inputs $g }
     }
     set botc [expr {[llength $inputs] > 1}]
+    set apart [expr {$name in $::APART}]
+    set cover [expr {$apart ? {viasrc -25 viadrn +25} : {}}]
     set cell [generate $model [list w $w l $l nf $nf guard 1 topc 1 botc $botc \
-        min_allc 0 min_effl 0.25 viagb 100]]
+        min_allc 0 min_effl 0.25 viagb 100 {*}$cover]]
 
     # strips of the body go down to the ring, unless bottom contacts are in the way
     set straps {}
     foreach net $strips {
         if {($net ne $body || $botc) && $net ni $straps} { lappend straps $net }
+    }
+    if {$apart} {
+        set odd [lindex $strips 1]
+        set straps [concat [lsearch -all -inline $straps $odd] [lsearch -all -inline -not $straps $odd]]
     }
     set split [expr {$nf == 1 && [llength $straps] == 2 && $w < 0.9}]
 
@@ -231,7 +242,10 @@ proc mos {name model w l gates strips body x y} {
     # two nets out to opposite sides
     set k [llength $straps]
     set room [expr {$cy2 - $cy1 - 0.1}]
-    if {$k == 1 || $split} {
+    if {$k == 1 && $apart} {
+        set height $STRAP
+        set ys [list [expr {$cy2 - 0.05 - 0.125 * ($cy2 - $cy1)}]]
+    } elseif {$k == 1 || $split} {
         set height [expr {min($k == 1 ? 1.2 : $STRAP, $room)}]
         set ys [lrepeat $k [expr {($cy1 + $cy2) / 2.0}]]
     } elseif {$k > 1} {
@@ -492,10 +506,10 @@ proc column {x y specs} {
     return [list $right $y $names]
 }
 
-proc band {names x {first {}}} {
+proc band {names x {first {}} {local {}}} {
     global DEV BAND
     set nets {}
-    foreach name $names { foreach net $DEV($name,nets) { if {$net ni $nets} { lappend nets $net } } }
+    foreach name $names { foreach net $DEV($name,nets) { if {$net ni $nets && $net ni $local} { lappend nets $net } } }
     set nets [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
     set at $x
     foreach net $nets {
@@ -507,6 +521,7 @@ proc band {names x {first {}}} {
     lappend BAND(all) [list $x $at]
     foreach name $names {
         foreach net $DEV($name,nets) {
+            if {$net in $local} continue
             set n 0
             foreach row $DEV($name,$net) {
                 lassign $row py px1 px2 - left
@@ -815,30 +830,32 @@ join_rows mpa
 set covered [lmap key [array names BAND] {expr {$key eq "all" ? [continue] : $BAND($key)}}]
 set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 
-# droop boost, damping resistors and the PMOS of the clamp
+# damping resistors, PMOS of the clamp and hold-off, then the droop boost
+# at the top under CC and CN
+set boost_x $x
 lassign [column $x 0 {
-    {fet mn1off n 0.42 0.15 1 enb   n1    vss   vss}
     {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
-    {fet mbn    n 1    1    1 gn    pb    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
     {fet mdr    n 2.8  0.15 2 vkm   vkm   vss   vss}
-    {fet mk     n 4.8  0.5  4 vk    n1    vin   vss}
-    {fet mn1    n 4.8  1    4 gn    n1    vss   vss}
-    {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
-    {fet mdm    n 0.42 0.15 1 n1    pm    vss   vss}
-    {fet mb     n 4.2  0.15 3 n1    bc    vss   vss}
-    {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
-    {res rdp    0.35 20.17 3  x     dm}
-    {res rds    1.41 0.52  1  dm    dr}
-    {fet mgpoff p 0.42 0.18 1 ena   gp    vin   vin}
-    {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
     {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
     {fet mw2    p 2    1    1 w1    w1    vin   vin}
     {fet mw3    p 2    1    1 w1    eao   vin   vin}
+    {res rds    1.41 0.52  1  dm    dr}
+    {res rdp    0.35 20.17 3  dm    x}
+    {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
+    {fet mb     n 4.2  0.15 3 n1    bc    vss   vss}
+    {fet mdm    n 0.42 0.15 1 n1    pm    vss   vss}
+    {fet md     n 0.42 0.15 1 n1    n1    vss   vss}
+    {fet mn1off n 0.42 0.15 1 enb   n1    vss   vss}
+    {fet mk     n 4.8  0.5  4 vk    n1    vin   vss}
+    {fet mn1    n 4.8  1    4 gn    n1    vss   vss}
+    {fet mbn    n 1    1    1 gn    pb    vss   vss}
+    {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
+    {fet mgpoff p 0.42 0.18 1 ena   gp    vin   vin}
 }] right top2 names
-set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
+set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout} {n1 gp gn}] + $BAND_GAP}]
 
 # VSET and the replica's own devices, with M2 around M2R
 lassign [column $x 0 {
@@ -878,12 +895,10 @@ lassign [column $x 0 {
 }] right top4 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
-# resistors of the replica and the detectors
+# resistors of the replica
 lassign [column $x 0 {
     {res rr     0.35 237.4 15 vr    rb}
     {res rdr    0.35 52.7  5  xr    dxr}
-    {res rb     0.35 56    5  pb    gp}
-    {res rn     0.35 38    3  nbias gn}
 }] right top5 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
@@ -919,37 +934,78 @@ set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GA
 # ----------------------------------------------------------------------------
 # Capacitors of the AP stage and replica
 # ----------------------------------------------------------------------------
-# A row above the columns, bottom plates on VOUT for C1, CC and CN
+# A row above the columns. CC, CN, C1 and their bottom plates are on VOUT.
 
 set cap_y [expr {max($top1, $top2, $top3, $top4, $top5, $top6) + $CAP_ROW}]
+set feed [expr {$cap_y - $CAP_DROP}]
+
+# a riser position within a to b, clear of every band of spines and of used
+proc free_x {a b} {
+    global BAND used
+    for {set xv [expr {$b - 0.8}]} {$xv > $a + 0.8} {set xv [expr {$xv - 0.1}]} {
+        set ok 1
+        foreach span [concat $BAND(all) [lmap u $used {list [expr {$u - 0.5}] [expr {$u + 0.5}]}]] {
+            if {$xv > [lindex $span 0] - 0.8 && $xv < [lindex $span 1] + 0.8} { set ok 0 }
+        }
+        if {$ok} break
+    }
+    lappend used $xv
+    return $xv
+}
+
+# droop boost: N1 on one riser over its devices, GP and GN fed from CC, RB,
+# RN and CN in the row straight above
+set x_n1 [expr {$boost_x + 0.45}]
+set x_gp [expr {$boost_x + 1.35}]
+set x_gn [expr {$boost_x + 2.2}]
+riser n1 $x_n1 {mb mdm md mn1off mk mn1 mp}
+res rb 0.35 56 5 gp pb $boost_x $cap_y
+set rn_x [expr {[lindex $DEV(rb,box) 2] + 0.6}]
+res rn 0.35 38 3 gn nbias $rn_x $cap_y
+mim cc 16 16 gp vout [expr {$boost_x - $CAP_GAP - 17.86}] $cap_y 1
+mim cn 20 20 gn vout [expr {[lindex $DEV(rn,box) 2] + $CAP_GAP}] $cap_y
+
+riser gp $x_gp {mp mgpoff rb} $feed
+riser gn $x_gn {mn1 mbn} $feed
+riser gn [expr {$rn_x + 0.6}] rn $feed
+foreach xv [list $x_gp $x_gn [expr {$rn_x + 0.6}]] net {gp gn gn} { via v3 $net $xv $feed }
+lassign $DEV(cc,plate) - py1 px2
+vwire m4 gp [expr {$px2 - 0.8}] $feed [expr {$py1 + 0.5}] $WIRE
+hwire m4 gp $feed [expr {$px2 - 0.8}] $x_gp $WIRE
+lassign $DEV(cn,plate) px1 py1
+vwire m4 gn [expr {$px1 + 0.8}] $feed [expr {$py1 + 0.5}] $WIRE
+hwire m4 gn $feed $x_gn [expr {$px1 + 0.8}] $WIRE
+
+# far ends and rings of RB and RN, and the bottom plates, to the bands
+foreach {name net dx} {rb pb 4.5 rb vss 3.4 rn nbias 1.6 rn vss 2.7} {
+    set xv [expr {[lindex $DEV($name,box) 0] + $dx}]
+    set py [lindex [pin $name $net $xv] 0 0]
+    via v2 $net $xv $py
+    lappend SPINE($net,$xv) $py
+    set RISER($net,$xv) 1
+}
+set used [lsort -unique -real [concat $x_n1 $x_gp $x_gn [lmap key [array names SPINE] {lindex [split $key ,] 1}]]]
+foreach name {cc cn} {
+    lassign $DEV($name,box) cx1 cy1 cx2
+    set xv [free_x $cx1 $cx2]
+    lappend SPINE(vout,$xv) $feed [expr {$cy1 + 0.5}]
+    set RISER(vout,$xv) 1
+}
+
+# the other capacitors of the AP stage and replica, right to left from the
+# last band, bottom plates on VOUT for C1
 set x [expr {$x - $CAP_GAP}]
-set used [lsort -unique -real [lmap key [array names SPINE] {lindex [split $key ,] 1}]]
 foreach {name w top bottom} {
     cdr 22   dxr  vss
     cvr 22   vr   vss
     c1  16   ns   vout
-    cn  20   gn   vout
-    cc  16   gp   vout
 } {
     lassign [mim $name $w $w $top $bottom [expr {$x - $w - 1.86}] $cap_y] cx1 - cx2
     set x [expr {$cx1 - $CAP_GAP}]
 
-    # the risers come down clear of every band of spines, the top plate's
-    # within the plate
+    # the top plate's riser comes down within the plate
     lassign $DEV($name,plate) px1 - px2
-    set free {}
-    foreach {a b} [list $px1 $px2 $cx1 $cx2] {
-        for {set xv [expr {$b - 0.8}]} {$xv > $a + 0.8} {set xv [expr {$xv - 0.1}]} {
-            set ok 1
-            foreach span [concat $BAND(all) [lmap u $used {list [expr {$u - 0.5}] [expr {$u + 0.5}]}]] {
-                if {$xv > [lindex $span 0] - 0.8 && $xv < [lindex $span 1] + 0.8} { set ok 0 }
-            }
-            if {$ok} break
-        }
-        lappend free $xv
-        lappend used $xv
-    }
-    drop $name $top $bottom [expr {$cap_y - $CAP_DROP}] {*}$free
+    drop $name $top $bottom $feed [free_x $px1 $px2] [free_x $cx1 $cx2]
 }
 
 # Cd down to a track under its block, which runs on to the spine of DR, and
