@@ -151,7 +151,8 @@ array set DEV {}
 
 # Devices whose odd strips carry metal only over their upper quarter and
 # even strips only over their lower quarter, with the odd net's strap on
-# top. It keeps the drain metal of the droop boost clear of its source metal.
+# top. N1 is the odd net of all three, and its metal then runs beside no
+# source metal, which took a third off the wiring capacitance of MP.
 set APART {mp mk mn1}
 
 proc mos {name model w l gates strips body x y} {
@@ -419,6 +420,7 @@ proc riser {net x names {ends {}} {width 0.40}} {
 
 array set SPINE {}
 array set RISER {}
+array set TARGET {}
 
 proc tap {name net x {row 0}} {
     global DEV SPINE SUPPLY POWER
@@ -455,6 +457,20 @@ proc track {net x1 x2 y {top 1e9} {floor -1e9}} {
         if {$free} { return $t }
     }
     error "no m4 track near $y"
+}
+
+# a riser position within a to b, clear of every band of spines and of used
+proc free_x {a b} {
+    global BAND used
+    for {set xv [expr {$b - 0.8}]} {$xv > $a + 0.8} {set xv [expr {$xv - 0.1}]} {
+        set ok 1
+        foreach span [concat $BAND(all) [lmap u $used {list [expr {$u - 0.5}] [expr {$u + 0.5}]}]] {
+            if {$xv > [lindex $span 0] - 0.8 && $xv < [lindex $span 1] + 0.8} { set ok 0 }
+        }
+        if {$ok} break
+    }
+    lappend used $xv
+    return $xv
 }
 
 proc median {values} { return [lindex [lsort -real $values] [expr {[llength $values] / 2}]] }
@@ -830,8 +846,8 @@ join_rows mpa
 set covered [lmap key [array names BAND] {expr {$key eq "all" ? [continue] : $BAND($key)}}]
 set x [expr {max($x, [lindex $DEV(mpa,box) 2] + $WELL_GAP)}]
 
-# damping resistors, PMOS of the clamp and hold-off, then the droop boost
-# at the top under CC and CN
+# rest level of N1, PMOS of the clamp and hold-off, damping resistors, then
+# the droop boost at the top, under CC and CN
 set boost_x $x
 lassign [column $x 0 {
     {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
@@ -932,49 +948,35 @@ lassign [column $x 0 {
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
 # ----------------------------------------------------------------------------
-# Capacitors of the AP stage and replica
+# Detectors of the droop boost
 # ----------------------------------------------------------------------------
-# A row above the columns. CC, CN, C1 and their bottom plates are on VOUT.
+# N1, GP and GN run on risers over the boost devices rather than on spines in
+# the band, and CC, RB, RN and CN sit in the capacitor row straight above.
+# The three risers fit within the narrowest device that they reach (1.8 um).
 
 set cap_y [expr {max($top1, $top2, $top3, $top4, $top5, $top6) + $CAP_ROW}]
 set feed [expr {$cap_y - $CAP_DROP}]
-
-# a riser position within a to b, clear of every band of spines and of used
-proc free_x {a b} {
-    global BAND used
-    for {set xv [expr {$b - 0.8}]} {$xv > $a + 0.8} {set xv [expr {$xv - 0.1}]} {
-        set ok 1
-        foreach span [concat $BAND(all) [lmap u $used {list [expr {$u - 0.5}] [expr {$u + 0.5}]}]] {
-            if {$xv > [lindex $span 0] - 0.8 && $xv < [lindex $span 1] + 0.8} { set ok 0 }
-        }
-        if {$ok} break
-    }
-    lappend used $xv
-    return $xv
-}
-
-# droop boost: N1 on one riser over its devices, GP and GN fed from CC, RB,
-# RN and CN in the row straight above
-set x_n1 [expr {$boost_x + 0.45}]
-set x_gp [expr {$boost_x + 1.35}]
-set x_gn [expr {$boost_x + 2.2}]
-riser n1 $x_n1 {mb mdm md mn1off mk mn1 mp}
+set n1_x [expr {$boost_x + 0.45}]
+set gp_x [expr {$boost_x + 1.35}]
+set gn_x [expr {$boost_x + 2.2}]
+riser n1 $n1_x {mb mdm md mn1off mk mn1 mp}
 res rb 0.35 56 5 gp pb $boost_x $cap_y
-set rn_x [expr {[lindex $DEV(rb,box) 2] + 0.6}]
-res rn 0.35 38 3 gn nbias $rn_x $cap_y
+res rn 0.35 38 3 gn nbias [expr {[lindex $DEV(rb,box) 2] + 0.6}] $cap_y
 mim cc 16 16 gp vout [expr {$boost_x - $CAP_GAP - 17.86}] $cap_y 1
 mim cn 20 20 gn vout [expr {[lindex $DEV(rn,box) 2] + $CAP_GAP}] $cap_y
+set rn_x [lindex $DEV(rn,box) 0]
 
-riser gp $x_gp {mp mgpoff rb} $feed
-riser gn $x_gn {mn1 mbn} $feed
+# GP and GN down from their resistors, top plates joined on m4
+riser gp $gp_x {mp mgpoff rb} $feed
+riser gn $gn_x {mn1 mbn} $feed
 riser gn [expr {$rn_x + 0.6}] rn $feed
-foreach xv [list $x_gp $x_gn [expr {$rn_x + 0.6}]] net {gp gn gn} { via v3 $net $xv $feed }
+foreach xv [list $gp_x $gn_x [expr {$rn_x + 0.6}]] net {gp gn gn} { via v3 $net $xv $feed }
 lassign $DEV(cc,plate) - py1 px2
 vwire m4 gp [expr {$px2 - 0.8}] $feed [expr {$py1 + 0.5}] $WIRE
-hwire m4 gp $feed [expr {$px2 - 0.8}] $x_gp $WIRE
+hwire m4 gp $feed [expr {$px2 - 0.8}] $gp_x $WIRE
 lassign $DEV(cn,plate) px1 py1
 vwire m4 gn [expr {$px1 + 0.8}] $feed [expr {$py1 + 0.5}] $WIRE
-hwire m4 gn $feed $x_gn [expr {$px1 + 0.8}] $WIRE
+hwire m4 gn $feed $gn_x [expr {$px1 + 0.8}] $WIRE
 
 # far ends and rings of RB and RN, and the bottom plates, to the bands
 foreach {name net dx} {rb pb 4.5 rb vss 3.4 rn nbias 1.6 rn vss 2.7} {
@@ -984,7 +986,17 @@ foreach {name net dx} {rb pb 4.5 rb vss 3.4 rn nbias 1.6 rn vss 2.7} {
     lappend SPINE($net,$xv) $py
     set RISER($net,$xv) 1
 }
-set used [lsort -unique -real [concat $x_n1 $x_gp $x_gn [lmap key [array names SPINE] {lindex [split $key ,] 1}]]]
+
+# NBIAS of RN joins the band whose NBIAS spine already reaches highest. The
+# nearest one would have to rise beside XR through the replica's band.
+set reach -1e9
+foreach key [array names BAND nbias,*] {
+    set spine $BAND($key)
+    set top [tcl::mathfunc::max {*}$SPINE(nbias,$spine)]
+    if {$top > $reach} { set reach $top; set TARGET(nbias,[expr {$rn_x + 1.6}]) $spine }
+}
+
+set used [lsort -unique -real [concat $n1_x $gp_x $gn_x [lmap key [array names SPINE] {lindex [split $key ,] 1}]]]
 foreach name {cc cn} {
     lassign $DEV($name,box) cx1 cy1 cx2
     set xv [free_x $cx1 $cx2]
@@ -992,8 +1004,12 @@ foreach name {cc cn} {
     set RISER(vout,$xv) 1
 }
 
-# the other capacitors of the AP stage and replica, right to left from the
-# last band, bottom plates on VOUT for C1
+# ----------------------------------------------------------------------------
+# Capacitors of the AP stage and replica
+# ----------------------------------------------------------------------------
+# The rest of the row, right to left from the last band, bottom plates on
+# VOUT for C1
+
 set x [expr {$x - $CAP_GAP}]
 foreach {name w top bottom} {
     cdr 22   dxr  vss
@@ -1064,6 +1080,7 @@ foreach job [lsort -real -decreasing -index 0 $jobs] {
     set deep [expr {$bands eq {}}]
     if {$deep} { set bands [lmap key [array names BAND $net,*] {set BAND($key)}] }
     set near [lindex [lsort -real -command {apply {{a b} {upvar xv xv; expr {abs($a - $xv) < abs($b - $xv) ? -1 : 1}}}} $bands] 0]
+    if {[info exists TARGET($net,$xv)]} { set near $TARGET($net,$xv) }
     set ends [lsort -real [list $xv $near]]
     set y [median $SPINE($net,$xv)]
     if {$deep} {
