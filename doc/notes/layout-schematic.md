@@ -23,15 +23,15 @@ With these lines removed in copies under build/, the drawn core of the second AP
 
 ## 4. Extracted wiring
 
-The table below compares the wiring capacitance that Magic extracts on the sensitive nets (every coupling of the net, to any other net) with the estimate that the schematic carries. On NS and EAO most of it is the plate-to-plate parasitic of the MIM units on the net (layout-mim-extraction), about 27 fF for C1 and 46 fF for each unit of C_B.
+The table below compares the wiring capacitance that Magic extracts on the sensitive nets (every coupling of the net, to any other net) with the estimate that the schematic carried. The extracted figures are those of the second AP round and of the present core, where the droop boost is drawn as one group (layout-boost-wiring). On NS and EAO most of it is the plate-to-plate parasitic of the MIM units on the net (layout-mim-extraction), about 27 fF for C1 and 46 fF for each unit of C_B.
 
-| Net | Extracted (fF) | Schematic estimate (fF) |
-|---|---|---|
-| X | 107.7 | 125 |
-| XR | 40.1 | 35 |
-| VSET | 28.6 | 26 |
-| N1 | 34.0 | 24 |
-| NS | 80.9 | 7 |
-| EAO | 267.3 | 247 |
+| Net | Second round (fF) | Present (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| X | 107.7 | 106.8 | 125 |
+| XR | 40.1 | 43.8 | 35 |
+| VSET | 28.6 | 32.5 | 26 |
+| N1 | 34.0 | 16.7 | 24 |
+| NS | 80.9 | 81.1 | 7 |
+| EAO | 267.3 | 261.6 | 247 |
 
-Most of the load on X lies inside MPA, where the gate bus of 170 fingers runs beside the VIN and VOUT straps (45 fF to VIN, 28 fF to VOUT). N1 is 10 fF above its estimate because MP, MN1 and MK now have twice their former fingers, and the estimate was taken from the layout before that change.
+Most of the load on X lies inside MPA, where the gate bus of 170 fingers runs beside the VIN and VOUT straps (45 fF to VIN, 28 fF to VOUT). N1 was 10 fF above its estimate in the second round because MP, MN1 and MK had twice their former fingers, and the estimate was taken from the layout before that change. It is now below the estimate, since N1 runs on one short riser over the boost devices.
