@@ -16,7 +16,7 @@ The layout was changed as listed below. No device size and no schematic changed.
 - N1, GP and GN have no spines in the band. Each runs on one m3 riser over the devices that it joins, and N1 spans about 33 um.
 - RB, RN, CC and CN sit in the capacitor row straight above the group, CC over the right end of MPA. GP and GN come down from their resistors, and the top plates join them on m4 at the foot of the row.
 - In MP, MK and MN1 the metal covers the upper quarter of each N1 strip and the lower quarter of each source strip, and the N1 strap lies in the upper quarter. Extracted alone, MP then carries 4.2 fF on N1 instead of 7.2 fF.
-- The NBIAS end of RN joins the band of the clamp, whose NBIAS spine already reaches the capacitor row. Linked to the nearest band instead, it raised the coupling between NBIAS and XR from 4.2 to 8.7 fF.
+- The NBIAS end of RN joins the band of the overshoot clamp, whose NBIAS spine already reaches the capacitor row. Linked to the nearest band instead, it raised the coupling between NBIAS and XR from 4.2 to 8.7 fF.
 
 The table below gives the wiring capacitance of the sensitive nets from the extracted netlist (`signoff extract signoff/core.toml ldo_core`). The first two columns sum every coupling to nets other than VOUT.
 
