@@ -47,3 +47,5 @@ The undershoot after the change is given in the table below (`signoff sim signof
 ## 4. Open
 
 N1 stays above the target of 12 fF. About 12.7 fF of the 16.7 fF lies within the devices themselves (MP 4.3, MK 2.3, MN1 2.3, MB 1.3, MD 1.2, MDM and MN1OFF 0.6 each), measured by extracting the core with the N1 riser left out. Most of that is the contact strips of N1 beside the gates and source strips, which the kit's generator draws for the schematic's finger widths. The riser adds the other 4 fF over about 33 um.
+
+Moving MBN from under MP to above MGPOFF shortened the N1 riser by 3 um and gave N1 16.2 fF, but GP rose to 12.6 fF and GN to 15.0 fF (extracted only, no simulation), so the order above was kept.
