@@ -15,8 +15,11 @@ module amaldo_ctrl (
 
   localparam int HoldCycles      = 8;
   localparam int CoarseAfter     = 3;
+  localparam int CoarseFromEmpty = 2;
   localparam int RearmAfter      = 16;
   localparam int BlankAfterUp    = 2;
+  localparam int BlankDeepUp     = 1;
+  localparam int DeepAfter       = 5;
   localparam int BlankAfterDown  = 3;
   localparam int BlankAfterClear = 1;
 
@@ -81,21 +84,33 @@ module amaldo_ctrl (
   logic       up;
   logic       last_up;
   logic [3:0] streak;   // equal decisions in a row, the last one included
+  logic [2:0] walk;     // armed, and the coarse moves in a row
   logic       armed;
   logic       coarse_last;
+  logic       deep;
   logic [1:0] blank;    // decisions still to drop while a coarse unit ramps
   logic       same;
   logic       coarse_move;
   logic       take_back;
 
+  // walk is 0 while disarmed and 1 while armed. Each coarse move of rule 5
+  // counts it up, to Deep after four moves in a row.
+  localparam logic [2:0] Disarmed = 3'd0;
+  localparam logic [2:0] Armed    = 3'd1;
+  localparam logic [2:0] Deep     = 3'(DeepAfter);
+
   assign ready = running;
   assign up    = cmp;
   assign same  = (up == last_up);
 
-  // A coarse move needs three equal decisions in a row while armed. The
-  // first reversal after a coarse move takes that move back and disarms.
-  assign coarse_move = armed && same && (streak >= CoarseAfter - 1);
-  assign take_back   = armed && !same && coarse_last;
+  assign armed       = walk != Disarmed;
+  assign coarse_last = walk > Armed;
+
+  // From the fifth step up of a walk on, one decision is blanked, not two.
+  // Four whole units that left MPA above its set current make a unit small
+  // enough that a decision seeing part of the ramp can walk at most one unit
+  // too far and still leaves MPA far above the cut-off threshold.
+  assign deep = walk >= Deep;
 
   // --------------------------------------------------------------------------
   // Thermometer codes
@@ -132,6 +147,14 @@ module amaldo_ctrl (
   assign coarse_empty = !coarse_code[0];
   assign fine_full    = fine_code[14];
   assign fine_empty   = !fine_code[0];
+
+  // A coarse move needs three equal decisions in a row while armed, or two
+  // up from an empty coarse register, where a walk after a release starts.
+  // The first reversal after a coarse move takes that move back and disarms.
+  assign coarse_move = armed && same
+                       && (streak >= CoarseAfter - 1
+                           || (up && coarse_empty && streak >= CoarseFromEmpty - 1));
+  assign take_back   = armed && !same && coarse_last;
 
   assign coarse_up   = {coarse_code[14:0], 1'b1};
   assign coarse_down = {1'b0, coarse_code[15:1]};
@@ -214,12 +237,12 @@ module amaldo_ctrl (
       fine_bits   <= '0;
       last_up     <= 1'b0;
       streak      <= '0;
-      armed       <= 1'b1;
-      coarse_last <= 1'b0;
+      walk        <= Armed;
       blank       <= '0;
     end else if (!running) begin
       coarse_bits <= '0;
       fine_bits   <= '0;
+      walk        <= Armed;
       blank       <= '0;
       if (streak >= HoldCycles - 1) begin
         running <= 1'b1;
@@ -232,8 +255,7 @@ module amaldo_ctrl (
       coarse_bits <= '0;
       fine_bits   <= '0;
       last_up     <= up;
-      armed       <= 1'b1;
-      coarse_last <= 1'b0;
+      walk        <= Armed;
       blank       <= coarse_empty ? 2'd0 : 2'(BlankAfterClear);
       if (!same)               streak <= 4'd1;
       else if (streak != 4'hf) streak <= streak + 4'd1;
@@ -246,16 +268,18 @@ module amaldo_ctrl (
       coarse_bits <= coarse_next;
       fine_bits   <= fine_next;
       last_up     <= up;
-      coarse_last <= coarse_changed && !take_back;
-      if (!coarse_changed) blank <= 2'd0;
-      else if (up)         blank <= 2'(BlankAfterUp);
-      else                 blank <= 2'(BlankAfterDown);
+      if (!coarse_changed)         blank <= 2'd0;
+      else if (!up)                blank <= 2'(BlankAfterDown);
+      else if (deep && !take_back) blank <= 2'(BlankDeepUp);
+      else                         blank <= 2'(BlankAfterUp);
 
       if (!same)               streak <= 4'd1;
       else if (streak != 4'hf) streak <= streak + 4'd1;
 
-      if (take_back)                                        armed <= 1'b0;
-      else if (!armed && same && streak >= RearmAfter - 1)  armed <= 1'b1;
+      if (take_back)                                       walk <= Disarmed;
+      else if (coarse_changed)                             walk <= deep ? Deep : walk + 3'd1;
+      else if (armed)                                      walk <= Armed;
+      else if (same && streak >= RearmAfter - 1)           walk <= Armed;
     end
   end
 

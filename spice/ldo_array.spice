@@ -9,28 +9,27 @@
 * Coarse driver bias
 * ----------------------------------------------------------------------------
 
-* fast, the enable of the full-speed drivers, low while slow or cutoff is
-* high. The controller empties the code at the moment cutoff reaches its own
-* input threshold, so the cutoff input here trips lower, near 0.5 V, through
-* a wide NMOS against a narrow PMOS. The fast pull-ups are then off before
-* any code bit falls.
-XMsn      fast  slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcn      fast  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsp      sm    slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMcp      fast  cutoff sm    vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fast, the enable of the full-speed drivers, high while slow is low or
+* cutoff is high. A cut-off empties the code and raises slow at once, and the
+* fast pull-ups then turn every coarse gate off within a few ns, so that the
+* array current leaves while the clamp still holds VOUT high. A ramped clear
+* kept VOUT on the clamp 40 to 70 ns longer, and its return then ran into
+* the ring window.
+XMqn      cutb  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMqp      cutb  cutoff vin   vin  sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsn      sn    slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcn      fast  cutb   sn    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsp      fast  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMcp      fast  cutb   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * slowx, the complement of fast, on the fast pull-up enables
 XMxn      slowx fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMxp      slowx fast   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * pslow, the gate line of the ramp pull-ups, 0.18 uA into a wide diode at
-* tt, so that a pull-up carries about 0.09 uA. While cutoff is high, XMgc
-* adds to the diode current and the pull-ups carry 0.24 uA, which clears the
-* array in about 60 ns rather than 200 ns.
+* tt, so that a pull-up carries about 0.09 uA
 XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98
-XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgk      gq    cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref sits one pfet_01v8 and one lvt diode below VIN at about 0.1 uA. An lvt
 * follower from a switch gate to the pull-down then stops near the gate
@@ -55,8 +54,9 @@ XCref     vref  vin    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * that a coarse step up changes the unit current over 100 to 160 ns (10 to
 * 90%) and a step down over 120 to 250 ns. The controller drops the two
 * decisions after a step up and the three after a step down, so each ramp
-* ends before the next decision that it uses. The current follows an S
-* curve rather than a line, because the pull-down first drops the gate
+* ends before the next decision that it uses. From the fifth step up of a
+* walk, where the units are small, only one is dropped. The current follows
+* an S curve rather than a line, because the pull-down first drops the gate
 * through XMtp to just above the switch threshold and slows as the gate
 * nears VSS. While slow is low, a tri-state inverter twice the size of the
 * fine driver switches the gate in under 1 ns, for carries and borrows, where
@@ -372,6 +372,7 @@ Cw_gf13   gf13   vss  1f
 Cw_gf14   gf14   vss  1f
 Cw_slow   slow  vss  20f
 Cw_fast   fast  vss  20f
+Cw_cutb   cutb  vss  5f
 Cw_slowx  slowx vss  20f
 Cw_pslow  pslow vss  20f
 Cw_vref   vref  vss  20f

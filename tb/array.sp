@@ -159,6 +159,12 @@ echo "coarse_on_ns = $&coarse_on_ns"
 echo "coarse_off_ns = $&coarse_off_ns"
 echo "coarse_on_done_ns = $&coarse_on_done_ns"
 echo "coarse_off_done_ns = $&coarse_off_done_ns"
+
+* Share of a step up that the decision 150 ns after the code edge sees,
+* which bounds how far a walk of small units can overshoot
+meas tran on_part find iarr at=0.2505u
+let coarse_on_part = (on_part - c_off) / (c_on - c_off)
+echo "coarse_on_part = $&coarse_on_part"
 meas tran fast_10 when iarr=$c_10 rise=1 td=1.1u
 meas tran fast_90 when iarr=$c_90 rise=1 td=1.1u
 let coarse_fast_ns = 1e9 * (fast_90 - fast_10)

@@ -6,12 +6,15 @@
 
 module ctrl_random_tb;
 
-  localparam int Runs      = 200;
-  localparam int Seed      = 20261222;
-  localparam int Cycles    = 400;
-  localparam int SettleBy  = 300;
-  localparam int MaxUnits  = 16 * 16 + 15;
-  localparam int CutAbove  = 24;     // units over target at which the plant cuts MPA off
+  localparam int Runs            = 200;
+  localparam int Seed            = 20261222;
+  localparam int Cycles          = 400;
+  localparam int SettleBy        = 300;
+  localparam int MaxUnits        = 16 * 16 + 15;
+  localparam int CutAbove        = 24;  // units over target at which the plant cuts MPA off
+  localparam int DeepAfter       = 5;   // first step up of a walk that blanks one update
+  localparam int CoarseAfter     = 3;   // equal decisions for a coarse move
+  localparam int CoarseFromEmpty = 2;   // the same from an empty coarse register
 
   // --------------------------------------------------------------------------
   // Clock
@@ -77,8 +80,7 @@ module ctrl_random_tb;
       force dut.fine_bits   = $random(seed);
       force dut.last_up     = $random(seed);
       force dut.streak      = $random(seed);
-      force dut.armed       = $random(seed);
-      force dut.coarse_last = $random(seed);
+      force dut.walk        = $random(seed);
       force dut.blank       = $random(seed);
       #0;
       release dut.sync;
@@ -89,8 +91,7 @@ module ctrl_random_tb;
       release dut.fine_bits;
       release dut.last_up;
       release dut.streak;
-      release dut.armed;
-      release dut.coarse_last;
+      release dut.walk;
       release dut.blank;
       failures[run] = 0;
       unknowns[run] = 0;
@@ -102,8 +103,9 @@ module ctrl_random_tb;
     always @(posedge clk) cmp <= units < target;
 
     // Switch speed at each code update: a carry or borrow must be fast, and
-    // any other change of a proper coarse code slow. The update after a slow
-    // step up, and the three after a slow step down, must leave the code
+    // any other change of a proper coarse code slow. The two updates after
+    // one of the first three slow steps up of a walk, the update after a
+    // later one, and the three after a slow step down must leave the code
     // alone, unless they clear it.
     int   coarse_before;
     int   fine_before;
@@ -111,22 +113,72 @@ module ctrl_random_tb;
     logic proper_before;
     int   ramped;
     int   ramp_before;
+    int   steps_up;
     logic carry_or_borrow;
+    logic cmp_before;
+    int   equal_ups;        // equal decisions that the controller used, up or down
+    logic last_cmp;
+    logic counted;          // equal_ups counts from a reversal, as streak does
+    logic down_before;      // the last used update stepped the coarse code down
+    logic ready_before;
+    int   quiet;            // updates left before a cut-off no longer blurs the count
     logic held_off;         // set by the cut-off check below
 
     initial held_off = 1'b0;
 
     initial ramped = 0;
+    // The walk that a random state starts in may already be deep.
+    initial steps_up = DeepAfter;
+
+    initial begin
+      equal_ups   = 0;
+      last_cmp    = 1'b0;
+      counted     = 1'b0;
+      down_before = 1'b0;
+      quiet       = 0;
+    end
 
     always @(negedge clk) begin
       coarse_before = $countones(coarse);
       fine_before   = $countones(fine);
       slow_before   = slow;
+      cmp_before    = cmp;
+      ready_before  = ready;
       ramp_before   = ramped;
       proper_before = ready && (coarse & (coarse + 16'd1)) == 0
                       && (fine & (fine + 15'd1)) == 0;
       #1;
       ramped = ramp_before > 0 ? ramp_before - 1 : 0;
+      if (!ready) steps_up = 0;
+      else if (!proper_before) steps_up = DeepAfter;
+      else if ($countones(coarse) == coarse_before && $countones(fine) != fine_before)
+        steps_up = 0;
+      // A coarse step up, other than a take-back, needs three equal
+      // decisions, or two from an empty coarse register.
+      // The start-up hold restarts the controller's count, while a cut-off
+      // and the clear after it leave the count unknown until a reversal.
+      if (dut.kill || held_off) quiet = 3;
+      else if (quiet > 0)       quiet--;
+      if (!ready_before) begin
+        counted   = 1'b1;
+        equal_ups = 0;
+      end else if (quiet > 0) begin
+        counted   = 1'b0;
+        equal_ups = 0;
+      end else if (ramp_before == 0) begin
+        if (equal_ups > 0 && cmp_before != last_cmp) counted = 1'b1;
+        equal_ups = (equal_ups > 0 && cmp_before == last_cmp) ? equal_ups + 1 : 1;
+        last_cmp  = cmp_before;
+        if (proper_before && counted && !down_before && $countones(coarse) == coarse_before + 1
+            && !(fine_before == 15 && fine == 0)
+            && equal_ups < (coarse_before == 0 ? CoarseFromEmpty : CoarseAfter)) begin
+          failures[run]++;
+          $display("run %0d cycle %0d: coarse step up after %0d equal decisions",
+                   run, cycle, equal_ups);
+        end
+        down_before = $countones(coarse) == coarse_before - 1
+                      && !(fine_before == 0 && fine == 15'h7fff);
+      end
       if (proper_before && !$isunknown(coarse) && !$isunknown(fine)
           && !$isunknown(slow_before)) begin
         if (ramp_before > 0 && units != 0
@@ -147,7 +199,12 @@ module ctrl_random_tb;
           carry_or_borrow =
               ($countones(coarse) == coarse_before + 1 && fine_before == 15 && fine == 0)
               || ($countones(coarse) == coarse_before - 1 && fine_before == 0 && fine == 15'h7fff);
-          if (!carry_or_borrow) ramped = $countones(coarse) > coarse_before ? 1 : 3;
+          if (carry_or_borrow || $countones(coarse) < coarse_before) steps_up = 0;
+          else steps_up++;
+          if (!carry_or_borrow) begin
+            if ($countones(coarse) < coarse_before) ramped = 3;
+            else ramped = steps_up >= DeepAfter ? 1 : 2;
+          end
           if (carry_or_borrow == slow_before) begin
             failures[run]++;
             $display("run %0d cycle %0d: coarse %0d to %0d, fine %0d to %0d, slow %b",

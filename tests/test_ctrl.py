@@ -13,6 +13,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 RTL = os.path.join(ROOT, "rtl", "amaldo_ctrl.sv")
 BENCH = os.path.join(ROOT, "tests", "ctrl_random_tb.sv")
 RAW_REGISTER = os.path.join(ROOT, "tests", "cases", "ctrl_raw_register.patch")
+EARLY_DEEP = os.path.join(ROOT, "tests", "cases", "ctrl_early_deep.patch")
 
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                      "sky130_fd_sc_hd", "verilog")
@@ -73,15 +74,21 @@ class RandomStates(unittest.TestCase):
         self.assertEqual(figures["unknowns"], 0, text)
         self.assertEqual(figures["failures"], 0, text)
 
-    def test_bench_catches_raw_register(self):
+    def patched_failures(self, patch):
         rtl = os.path.join(self.folder, "amaldo_ctrl.sv")
         shutil.copy(RTL, rtl)
-        patched = subprocess.run(["patch", "--quiet", rtl, RAW_REGISTER],
+        patched = subprocess.run(["patch", "--quiet", rtl, patch],
                                  capture_output=True, text=True)
         self.assertEqual(patched.returncode, 0, patched.stdout + patched.stderr)
         figures, _ = run_bench(rtl, self.folder)
         self.assertEqual(figures["runs"], RUNS)
-        self.assertGreater(figures["failures"], 0)
+        return figures["failures"]
+
+    def test_bench_catches_raw_register(self):
+        self.assertGreater(self.patched_failures(RAW_REGISTER), 0)
+
+    def test_bench_catches_early_deep_walk(self):
+        self.assertGreater(self.patched_failures(EARLY_DEEP), 0)
 
 
 class Parser(unittest.TestCase):

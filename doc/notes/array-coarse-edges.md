@@ -21,7 +21,7 @@ Each attempt below was run on load_step with the code probed, on array, or both.
 
 ## 4. Fix
 
-Each coarse gate has two drivers. A starved inverter ramps the gate from bias lines (nbias, and pslow derived from it), and its pull-down first drops the gate through an lvt follower to just above the switch threshold, so the current starts to move at the code edge and then follows an S curve. A tri-state inverter switches the gate in under 1 ns. The controller raises slow for the cycles in which the code edge is a coarse move, a take-back or a clear, and keeps it high through the decisions that it then drops, two after a step up and three after a step down. It holds slow low for carries and borrows, in which a coarse unit and fifteen fine units must change together. Fine units keep their fast drivers, since a fine step moves VOUT by only 2 to 5 mV.
+Each coarse gate has two drivers. A starved inverter ramps the gate from bias lines (nbias, and pslow derived from it), and its pull-down first drops the gate through an lvt follower to just above the switch threshold, so the current starts to move at the code edge and then follows an S curve. A tri-state inverter switches the gate in under 1 ns. The controller raises slow for the cycles in which the code edge is a coarse move, a take-back or a clear, and keeps it high through the decisions that it then drops, two after a step up (one from the fifth step up of a walk) and three after a step down. It holds slow low for carries and borrows, in which a coarse unit and fifteen fine units must change together. Fine units keep their fast drivers, since a fine step moves VOUT by only 2 to 5 mV.
 
 The pull-down carries about 0.14 uA and the pull-up about 0.09 uA at tt and 1.98 V. The pull-up is the weaker because a step down comes while MPA carries little, where the FVF output is softer, and because a step down that is not quite complete when the next decision is taken does no harm. Both mirror devices are narrow and long, and their currents were set on the array bench rather than from their ratios, because narrow pfet_01v8 devices carry much more per um than the wide diode they copy.
 
@@ -38,10 +38,12 @@ Done is the time from the code edge until the unit current is within 10% of its 
 
 ## 5. Clear
 
-A cut-off now empties the code outputs at once, and the controller raises slow at the same moment. On the first array bench run with this, four coarse units fell in 0.8 ns instead of ramping. The code and slow changed together, and for a fraction of a nanosecond a falling code bit met a fast pull-up that slow had not yet disabled, which charged the 15 fF gate to VIN. The cutoff flag itself, which causes the clear, now also reaches the array. A NOR of slow and cutoff, with a wide NMOS on the cutoff input so that it trips near 0.5 V, below the controller's own threshold, disables the fast drivers before any code bit can fall. The same input raises the pull-up current about 2.6 times while the flag is high, so the clear takes 40 to 72 ns instead of the 120 to 250 ns of a step down. The bench raises cutoff 2 ns before the code empties.
+A cut-off empties the code outputs at once and raises slow at the same moment. The flag itself also reaches the array, where it enables the fast drivers whatever slow is (fast is the NAND of slow and the inverted flag), so every coarse gate is pulled to VIN as soon as its code bit falls. Four coarse units fall from 90 to 10% of their current within 0.47 to 0.58 ns of the code edge (array bench, every corner at 1.62 and 1.98 V). The bench raises cutoff 2 ns before the code empties.
 
-In power-down ldo_cutoff now holds cutoff low rather than high, because a high flag would disable the fast drivers that hold every gate at VIN while the bias is off.
+The clear was first made to ramp, with the fast drivers disabled by the flag and the pull-up current raised about 2.6 times, so that it took 40 to 72 ns. After a release the clamp then held VOUT near its peak until the array had left, and the return ran into the ring window of the next edge. The reasons and figures are in section 3 of the note on the walk at low supply and the return after a burst.
+
+In power-down ldo_cutoff holds cutoff low, and slow is low, so the fast drivers hold every gate at VIN while the bias is off.
 
 ## 6. Open
 
-The walks after a large step take 300 ns a unit, which slows settling where the units are small (section 6 of the note on ringing after coarse moves and releases).
+The first four coarse steps up of a walk still take 300 ns each, and the later ones 200 ns (section 2 of the note on the integrator rules).

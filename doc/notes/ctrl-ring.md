@@ -54,3 +54,5 @@ The worst edge at ff_hot is the step 0.3 us after a release (7.2 mVpp), then the
 ## 6. Open
 
 The walk after a 0 to 5 mA step now takes 300 ns a unit, and at ss_cold and ss_hot, with nine or ten units, its last coarse change comes 3.05 to 3.35 us after the step. ripple_heavy, taken 3 to 4 us after the step, rose to 8.7 mVpp there, 1.3 mVpp inside its limit. A faster walk needs either a FVF whose output impedance is lower between its crossover and the EA's correction, so that shorter ramps would do, or a ramp-done signal from the array, so that the controller blanks only as long as a ramp actually lasts. The second would also let the low-supply corners, whose units are small, walk at 200 ns a unit.
+
+This item is taken up in the note on the walk at low supply and the return after a burst.

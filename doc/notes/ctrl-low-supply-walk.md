@@ -1,0 +1,48 @@
+# amaldo_ctrl and ldo_array: the walk at low supply and the return after a burst
+
+## 1. Failure
+
+Two load_step figures failed with the core extracted. The steady ripple at 5 mA (ripple_heavy, taken over the microsecond before the release at 8 us) was 10.49 mVpp at ss_cold and 10.58 mVpp at ss_hot, and 9.55 mVpp at ff_hot. The ring figure was 24.5 mVpp at ss_hot, from the release at 11 us that ends a 1 us burst, against 4.8 mVpp at tt, 6.5 at ss_cold and 7.4 at ff_hot. The release 2 us after the wake-up step gave 13.2 mVpp at ss_hot in wake.
+
+## 2. Cause
+
+At 1.62 V a coarse unit carries 0.39 to 0.51 mA (array bench), so the walk after a 0 to 5 mA step takes nine or ten units. At 300 ns a unit its last step up came near 6.75 us, one unit past the target, and the take-back followed at 7.05 us. The take-back ramps a unit off while MPA runs below its set current, where the FVF output is soft, so VOUT dipped 6 to 10 mV and rose 4 mV past its level as the EA caught up, about 350 ns in all. The ripple window from 7 to 8 us took the whole of that swing, and the fine walk that followed.
+
+After the release at 11 us the code held about three units (1.2 mA at ss_hot). The flag rose 34 to 38 ns after the load edge, and the ramped clear then took another 40 to 70 ns, while the clamp held VOUT near 1.58 V. VOUT came down from there only as the array current ramped off. On its way down, MPA starts to conduct again while the clamp still sinks current, and X swings between 0.72 and 1.25 V with a period of 30 to 40 ns until VOUT is within about 10 mV of VREF, near 11.3 us. The ring window from 11.2 to 11.3 us sees that oscillation. Once the array is off it is a property of the AP stage alone, since no switch of the array is on and neither the flag nor the controller reaches the core.
+
+## 3. Attempts
+
+Every run below is load_step with the core extracted from build/layout/ldo_core.gds, with the code, X, EAO, NS, N1 and VSET probed in a copy of the run deck, or `signoff sim` where marked. Ripple is ripple_heavy and ring the 11 us edge of the ring figure, both in mVpp.
+
+| Attempt | What changed | Result |
+|---|---|---|
+| 1 | One blanked decision, instead of two, after the fourth and later steps up of a walk | ripple 2.87 at ss_cold and 3.77 at ss_hot, 9.55 at ff_hot and 4.83 at tt unchanged (no walk there reaches a fourth step). Not kept: near 1.8 V at ss a unit of about 0.92 mA with 65% of its ramp seen could overshoot by two units at loads of 4.7 to 5.0 mA and leave MPA near 8% of its set current, at the cut-off threshold |
+| 2 | The same from the fifth step up | ripple 3.22 at ss_cold and 9.74 at ss_hot, where the take-back came at 6.75 us and its dip reached its bottom at 7.00 us |
+| 3 | Attempt 2, and a walk up from an empty coarse register starts at the second equal decision instead of the third | ripple 2.86 at ss_cold and 4.23 at ss_hot (`signoff sim`). Kept |
+| 4 | Pull-up current on cut-off raised about five times (XMgc W from 2 to 10 um), with attempt 1 | ring 17.4 at ss_hot, and 7.1 at the 8 us release, which was 11.2 |
+| 5 | The flag enables the fast drivers, so the clear takes under 1 ns; pull-up boost removed | ring 15.8 at ss_hot with attempt 1, 17.4 to 18.4 with attempts 2 and 3, whose walk ends at another phase; ff_hot 6.9, tt 4.1. Kept |
+
+The walk timing of attempt 3 at ss_hot is: first step up 250 ns after the load step, four steps at 300 ns, the rest at 200 ns, take-back 2.65 us after the step, where it came 3.05 us after it before. ss_cold walks the same way. The rules and the bound on the deep steps are in section 2 of the note on the integrator rules, and the clear in section 5 of the note on the coarse switch edges.
+
+## 4. Fix
+
+The controller blanks one decision, not two, after the fifth and every later coarse step up of a walk, and it starts a walk from an empty coarse register after two equal decisions. One register, walk, holds the old armed and coarse_last flags and counts the coarse moves in a row, so the controller has 46 flip-flops. The array enables its fast drivers while the cut-off flag is high, so a clear turns every coarse unit off within 0.6 ns of the code edge. The array bench reports the share of a step up done 150 ns after the code edge (coarse_on_part), which the bound on the deep steps needs, and a row holds it at 0.6 or more at 1.8 V.
+
+## 5. Results
+
+The table below gives the kept design at each corner with the core extracted (`signoff sim`), with the figures before the change in parentheses where they were run.
+
+| Corner | load_step ripple_heavy, mVpp | load_step ring, mVpp | load_step settle, mV | load_step undershoot, mV | wake ring, mVpp | wake settle, mV | startup, us |
+|---|---|---|---|---|---|---|---|
+| tt | 4.84 | 3.67 (4.8) | 16.6 | 128.2 | 3.66 | 16.6 | 0.81 |
+| ss_cold | 2.86 (10.49) | 2.72 (6.53) | 9.3 (8.2) | 129.3 (127.5) | 2.81 | 4.2 | 1.23 |
+| ss_hot | 4.23 (10.58) | 18.44 (24.52) | 11.7 (10.0) | 153.6 (153.6) | 9.45 (13.2, probed copy) | 5.1 | 1.11 |
+| ff_hot | 9.59 (9.55) | 5.83 (7.37) | 20.3 (21.4) | 113.4 (113.4) | 5.18 | 20.3 | 0.56 |
+
+The undershoot of the step 0.3 us after a release rose at ss_cold from 126.0 to 129.3 mV, because VOUT now returns from the clamp sooner and meets the step nearer VREF with the EA wound down. Quiescent current at tt is 103.0 uA and power-down current at ff_hot 1.23 uA. The array rows hold at every corner at 1.62 and 1.98 V, with clears of 0.47 to 0.58 ns.
+
+## 6. Open
+
+The ring figure at ss_hot stays at 18.4 mVpp (best seen 15.8 mVpp, attempt 5 with attempt 1) and is handed back as pending. What remains is the AP stage's return from the clamp after the array has left. It would need the FVF to stay damped while MPA re-enters conduction with the clamp still sinking, that is, with VOUT 20 to 60 mV high and no load, and a sink that brings VOUT back from about 180 mV above VREF within about 150 ns (roughly 120 uA on average into 100 pF) without MPA turning on and off. The undershoot rows at ss_hot (153.6 mV on load_step, 152.7 mV on wake) belong to the AP stage and did not move.
+
+ripple_heavy at ff_hot is 9.59 mVpp, inside its limit by 0.4 mVpp. There the fine code settles to a cycle of four decisions over three codes (37, 38, 39, 38) rather than a dither of one unit, because a fine step at ff_hot has not settled in X when the next decision is taken 50 ns after it.
