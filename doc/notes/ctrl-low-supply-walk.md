@@ -16,7 +16,7 @@ Every run below is load_step with the core extracted from build/layout/ldo_core.
 
 | Attempt | What changed | Result |
 |---|---|---|
-| 1 | One blanked decision, instead of two, after the fourth and later steps up of a walk | ripple 2.87 at ss_cold and 3.77 at ss_hot, 9.55 at ff_hot and 4.83 at tt unchanged (no walk there reaches a fourth step). Not kept: near 1.8 V at ss a unit of about 0.92 mA with 65% of its ramp seen could overshoot by two units at loads of 4.7 to 5.0 mA and leave MPA near 8% of its set current, at the cut-off threshold |
+| 1 | One blanked decision, instead of two, after the fourth and later steps up of a walk | ripple 2.87 at ss_cold and 3.77 at ss_hot, 9.55 at ff_hot and 4.83 at tt unchanged (no walk there reaches a fourth step). Not kept: between 1.8 and 1.98 V at ss_hot the units are 0.80 to 1.20 mA and 68 to 59% of a step is seen (array bench), so near 1.9 V a unit of about 1 mA could overshoot by two units at loads near 5 mA and leave MPA at the cut-off threshold |
 | 2 | The same from the fifth step up | ripple 3.22 at ss_cold and 9.74 at ss_hot, where the take-back came at 6.75 us and its dip reached its bottom at 7.00 us |
 | 3 | Attempt 2, and a walk up from an empty coarse register starts at the second equal decision instead of the third | ripple 2.86 at ss_cold and 4.23 at ss_hot (`signoff sim`). Kept |
 | 4 | Pull-up current on cut-off raised about five times (XMgc W from 2 to 10 um), with attempt 1 | ring 17.4 at ss_hot, and 7.1 at the 8 us release, which was 11.2 |
@@ -39,7 +39,7 @@ The table below gives the kept design at each corner with the core extracted (`s
 | ss_hot | 4.23 (10.58) | 18.44 (24.52) | 11.7 (10.0) | 153.6 (153.6) | 9.45 (13.2, probed copy) | 5.1 | 1.11 |
 | ff_hot | 9.59 (9.55) | 5.83 (7.37) | 20.3 (21.4) | 113.4 (113.4) | 5.18 | 20.3 | 0.56 |
 
-The undershoot of the step 0.3 us after a release rose at ss_cold from 126.0 to 129.3 mV, because VOUT now returns from the clamp sooner and meets the step nearer VREF with the EA wound down. Quiescent current at tt is 103.0 uA and power-down current at ff_hot 1.23 uA. The array rows hold at every corner at 1.62 and 1.98 V, with clears of 0.47 to 0.58 ns.
+The undershoot of the step 0.3 us after a release rose at ss_cold from 126.0 to 129.3 mV, because VOUT now returns from the clamp sooner and meets the step nearer VREF with the EA wound down. Quiescent current at tt is 103.0 uA and power-down current at ff_hot 1.23 uA (one run each). The array rows hold at every corner at 1.62 and 1.98 V, with clears of 0.47 to 0.58 ns, and coarse_on_part is 0.68 to 0.93 at 1.8 V. Accuracy at ss_cold over 20 samples is 4.67 mV (mean plus three sigma). tests/test_ctrl.py passes, with the two deliberate bugs caught. The cutoff bench (ldo_cutoff is unchanged), psr, the loop benches, the controller's own supply current and the crossings were not run this round.
 
 ## 6. Open
 

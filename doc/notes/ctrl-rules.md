@@ -81,4 +81,4 @@ The threshold lies below the set current less the largest coarse step at ff_hot 
 
 The flag reaches the array as well as the controller. In the array it enables the fast drivers whatever slow is, so that the coarse gates go to VIN as soon as the code bits fall. Four coarse units then fall from 90 to 10% of their current in under 1 ns (array bench, 0.47 to 0.58 ns from the code edge). After a 5 to 0 mA release in load_step the flag rises 28 to 38 ns after the load edge, and the array current leaves with it (load_step with the code probed, releases at 8 and 11 us, every corner).
 
-No path acts on an underload. After a 0 to 5 mA step MPA carries the load until the walk of rule 5 catches up. The last coarse change of that walk comes 1.25 us after the step at ff_hot, 1.55 us at tt, 3.05 us at ss_hot and 3.35 us at ss_cold (load_step with the code probed).
+No path acts on an underload. After a 0 to 5 mA step MPA carries the load until the walk of rule 5 catches up. The last coarse change of that walk comes 1.15 us after the step at ff_hot, 1.65 us at tt and 2.65 us at ss_hot and ss_cold (load_step with the code probed).
