@@ -15,8 +15,13 @@
 * array current leaves while the clamp still holds VOUT high. A ramped clear
 * kept VOUT on the clamp 40 to 70 ns longer, and its return then ran into
 * the ring window.
+
+* inverted flag, a minimum inverter that loads the flag with about 2 fF
 XMqn      cutb  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMqp      cutb  cutoff vin   vin  sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* NAND of slow and cutb, with the widths of the slowx inverter, so that fast
+* settles within a few ns on its 20 fF line
 XMsn      sn    slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMcn      fast  cutb   sn    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMsp      fast  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
