@@ -45,4 +45,4 @@ The undershoot of the step 0.3 us after a release rose at ss_cold from 126.0 to 
 
 The ring figure at ss_hot stays at 18.4 mVpp (best seen 15.8 mVpp, attempt 5 with attempt 1) and is handed back as pending. What remains is the AP stage's return from the clamp after the array has left. It would need the FVF to stay damped while MPA re-enters conduction with the clamp still sinking, that is, with VOUT 20 to 60 mV high and no load, and a sink that brings VOUT back from about 180 mV above VREF within about 150 ns (roughly 120 uA on average into 100 pF) without MPA turning on and off. The undershoot rows at ss_hot (153.6 mV on load_step, 152.7 mV on wake) belong to the AP stage and did not move.
 
-ripple_heavy at ff_hot is 9.59 mVpp, inside its limit by 0.4 mVpp. There the fine code settles to a cycle of four decisions over three codes (37, 38, 39, 38) rather than a dither of one unit, because a fine step at ff_hot has not settled in X when the next decision is taken 50 ns after it.
+ripple_heavy at ff_hot is 9.59 mVpp, inside its limit by 0.4 mVpp, and did not change with this round. There the fine code settles to a cycle of four decisions over three codes (37, 38, 39, 38) rather than a dither of one unit. The load falls almost exactly on code 38, where X is within 1 mV of XR at the decision, and the decision there follows the direction of the last step. A fine unit at ff_hot and 1.98 V carries about 90 uA, and each step moves VOUT by about 5 mV.
