@@ -9,32 +9,29 @@
 * Coarse driver bias
 * ----------------------------------------------------------------------------
 
-* fast, the enable of the full-speed drivers, high while slow is low or
-* cutoff is high. A cut-off empties the code and raises slow at once, and the
-* fast pull-ups then turn every coarse gate off within a few ns, so that the
-* array current leaves while the clamp still holds VOUT high. A ramped clear
-* kept VOUT on the clamp 40 to 70 ns longer, and its return then ran into
-* the ring window.
-
-* inverted flag, a minimum inverter that loads the flag with about 2 fF
-XMqn      cutb  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMqp      cutb  cutoff vin   vin  sky130_fd_pr__pfet_01v8     w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* NAND of slow and cutb, with the widths of the slowx inverter, so that fast
-* settles within a few ns on its 20 fF line
-XMsn      sn    slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcn      fast  cutb   sn    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsp      fast  slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMcp      fast  cutb   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* fast, the enable of the full-speed drivers, low while slow or cutoff is
+* high. The controller empties the code at the moment cutoff reaches its own
+* input threshold, so the cutoff input here trips lower, near 0.5 V, through
+* a wide NMOS against a narrow PMOS. The fast pull-ups are then off before
+* any code bit falls.
+XMsn      fast  slow   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcn      fast  cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsp      sm    slow   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMcp      fast  cutoff sm    vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slowx, the complement of fast, on the fast pull-up enables
 XMxn      slowx fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMxp      slowx fast   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * pslow, the gate line of the ramp pull-ups, 0.18 uA into a wide diode at
-* tt, so that a pull-up carries about 0.09 uA
+* tt, so that a pull-up carries about 0.09 uA. While cutoff is high, XMgc
+* adds twenty times that to the diode current, which clears the array in
+* about 20 ns rather than 200 ns. The flag rests high without load at tt
+* and the slow corners, where the boost then draws about 3.6 uA.
 XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMgk      gq    cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref sits one pfet_01v8 and one lvt diode below VIN at about 0.1 uA. An lvt
 * follower from a switch gate to the pull-down then stops near the gate
@@ -377,7 +374,6 @@ Cw_gf13   gf13   vss  1f
 Cw_gf14   gf14   vss  1f
 Cw_slow   slow  vss  20f
 Cw_fast   fast  vss  20f
-Cw_cutb   cutb  vss  5f
 Cw_slowx  slowx vss  20f
 Cw_pslow  pslow vss  20f
 Cw_vref   vref  vss  20f

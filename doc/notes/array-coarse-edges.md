@@ -38,11 +38,11 @@ Done is the time from the code edge until the unit current is within 10% of its 
 
 ## 5. Clear
 
-A cut-off empties the code outputs at once and raises slow at the same moment. The flag itself also reaches the array, where it enables the fast drivers whatever slow is (fast is the NAND of slow and the inverted flag), so every coarse gate is pulled to VIN as soon as its code bit falls. Four coarse units fall from 90 to 10% of their current within 0.47 to 0.58 ns of the code edge (array bench, every corner at 1.62 and 1.98 V). The bench raises cutoff 2 ns before the code empties.
+A cut-off empties the code outputs at once, and the controller raises slow at the same moment. On the first array bench run with this, four coarse units fell in 0.8 ns instead of ramping. The code and slow changed together, and for a fraction of a nanosecond a falling code bit met a fast pull-up that slow had not yet disabled, which charged the 15 fF gate to VIN. The cutoff flag itself, which causes the clear, now also reaches the array. A NOR of slow and cutoff, with a wide NMOS on the cutoff input so that it trips near 0.5 V, below the controller's own threshold, disables the fast drivers before any code bit can fall. The same input adds twenty times the normal diode current to pslow while the flag is high, so four coarse units fall from 90 to 10% of their current in 15 to 26 ns, and are within 10% of off 31 to 46 ns after the code edge (array bench, every corner at 1.62 and 1.98 V), instead of the 120 to 250 ns of a step down. The bench raises cutoff 2 ns before the code empties.
 
-The clear was first made to ramp, with the fast drivers disabled by the flag and the pull-up current raised about 2.6 times, so that it took 40 to 72 ns. After a release the clamp then held VOUT near its peak until the array had left, and the return ran into the ring window of the next edge. The reasons and figures are in section 3 of the note on the walk at low supply and the return after a burst.
+The boost was first 2.6 times the pull-up current, and the clear took 40 to 72 ns. After a release the clamp then held VOUT near its peak until the array had left, and its return ran into the ring window. A clear on the fast drivers, in under 1 ns, was also tried. It gave no lower ring figure and deepened the undershoot of a step 0.3 us after the release. The figures are in section 3 of the note on the walk at low supply and the return after a burst.
 
-In power-down ldo_cutoff holds cutoff low, and slow is low, so the fast drivers hold every gate at VIN while the bias is off.
+In power-down ldo_cutoff now holds cutoff low rather than high, because a high flag would disable the fast drivers that hold every gate at VIN while the bias is off.
 
 ## 6. Open
 

@@ -79,6 +79,6 @@ ldo_cutoff compares one 2 um finger of MPA, driven from X, with a narrow copy of
 
 The threshold lies below the set current less the largest coarse step at ff_hot and 1.98 V, so the overshoot of one coarse step at the end of a walk never trips the flag. It also lies below the no-load current of MPA at ff_hot, so the flag there rests low with the code at zero. At tt, ss_cold and ss_hot MPA carries less than the threshold at no load, the flag rests high, kill stays set and rule 3 keeps an empty code empty.
 
-The flag reaches the array as well as the controller. In the array it enables the fast drivers whatever slow is, so that the coarse gates go to VIN as soon as the code bits fall. Four coarse units then fall from 90 to 10% of their current in under 1 ns (array bench, 0.47 to 0.58 ns from the code edge). After a 5 to 0 mA release in load_step the flag rises 28 to 38 ns after the load edge, and the array current leaves with it (load_step with the code probed, releases at 8 and 11 us, every corner).
+The flag reaches the array as well as the controller. In the array it turns the fast drivers off through an input that trips near 0.5 V, below the controller's threshold, so that no code bit can fall while the fast pull-ups are still enabled, and it adds twenty times the normal diode current to the ramp pull-ups' bias. Four coarse units then fall from 90 to 10% of their current in 15 to 26 ns (array bench). After a 5 to 0 mA release in load_step the flag rises 28 to 38 ns after the load edge (load_step with the code probed, releases at 8 and 11 us, every corner).
 
 No path acts on an underload. After a 0 to 5 mA step MPA carries the load until the walk of rule 5 catches up. The last coarse change of that walk comes 1.15 us after the step at ff_hot, 1.65 us at tt and 2.65 us at ss_hot and ss_cold (load_step with the code probed).
