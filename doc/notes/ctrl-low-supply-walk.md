@@ -19,7 +19,7 @@ Every run below is load_step with the core extracted from build/layout/ldo_core.
 | 1 | One blanked decision, instead of two, after the fourth and later steps up of a walk | ripple 2.87 at ss_cold and 3.77 at ss_hot, 9.55 at ff_hot and 4.83 at tt unchanged (no walk there reaches a fourth step). Not kept: between 1.8 and 1.98 V at ss_hot the units are 0.80 to 1.20 mA and 68 to 59% of a step is seen (array bench), so near 1.9 V a unit of about 1 mA could overshoot by two units at loads near 5 mA and leave MPA at the cut-off threshold |
 | 2 | The same from the fifth step up | ripple 3.22 at ss_cold and 9.74 at ss_hot, where the take-back came at 6.75 us and its dip reached its bottom at 7.00 us |
 | 3 | Attempt 2, and a walk up from an empty coarse register starts at the second equal decision instead of the third | ripple 2.86 at ss_cold and 4.23 at ss_hot (`signoff sim`). Kept |
-| 4 | Pull-up current on cut-off raised from about 2.6 to 20 times (XMgc W from 2 to 10 um, its junction areas left at the old width), with attempt 1 | ring 17.4 at ss_hot, and 7.1 at the 8 us release, which was 11.2 |
+| 4 | Boost of the pull-up bias on cut-off raised from four to twenty times the normal diode current (XMgc W from 2 to 10 um, its junction areas left at the old width), with attempt 1 | ring 17.4 at ss_hot, and 7.1 at the 8 us release, which was 11.2 |
 | 5 | The flag enables the fast drivers, so the clear takes under 1 ns; boost removed | ring 15.8 at ss_hot with attempt 1, 18.4 with attempt 3 (`signoff sim`), wake ring 9.45 at ss_hot. The undershoot of the step 0.3 us after the release rose from 126.0 to 129.3 mV at ss_cold, and from 138.6 to 150.1 mV at ff_hot and 1.62 V, a crossing outside CI (149.0 mV with the old controller, so from the clear alone). Not kept |
 | 6 | Attempt 4 with its junction areas corrected, with attempt 3 | ring 15.1 at ss_hot, wake ring 7.9 at ss_hot, undershoot after the release 126.3 mV at ss_cold (`signoff sim`) and 146.8 mV at ff_hot and 1.62 V (probed copy with the junction areas of attempt 4). Kept |
 
@@ -27,7 +27,7 @@ The walk timing of attempt 3 at ss_hot is: first step up 250 ns after the load s
 
 ## 4. Fix
 
-The controller blanks one decision, not two, after the fifth and every later coarse step up of a walk, and it starts a walk from an empty coarse register after two equal decisions. One register, walk, holds the old armed and coarse_last flags and counts the coarse moves in a row, so the controller has 46 flip-flops. The array bench reports the share of a step up done 150 ns after the code edge (coarse_on_part), which the bound on the deep steps needs, and a row holds it at 0.6 or more at 1.8 V. In the array, the cut-off flag now adds twenty times the normal bias to the ramp pull-ups rather than 2.6 times, so a clear still ramps but takes 15 to 26 ns instead of 40 to 72 ns.
+The controller blanks one decision, not two, after the fifth and every later coarse step up of a walk, and it starts a walk from an empty coarse register after two equal decisions. One register, walk, holds the old armed and coarse_last flags and counts the coarse moves in a row, so the controller has 46 flip-flops. The array bench reports the share of a step up done 150 ns after the code edge (coarse_on_part), which the bound on the deep steps needs, and a row holds it at 0.6 or more at 1.8 V. In the array, the cut-off flag now adds twenty times the normal diode current to the bias of the ramp pull-ups rather than four times, so a clear still ramps but takes 15 to 26 ns instead of 40 to 72 ns.
 
 ## 5. Results
 
