@@ -25,11 +25,12 @@ XMxp      slowx fast   vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 
 * pslow, the gate line of the ramp pull-ups, 0.18 uA into a wide diode at
 * tt, so that a pull-up carries about 0.09 uA. While cutoff is high, XMgc
-* adds to the diode current and the pull-ups carry 0.24 uA, which clears the
-* array in about 60 ns rather than 200 ns.
+* adds twenty times that to the diode current, which clears the array in
+* about 20 ns rather than 200 ns. The flag rests high without load at tt
+* and the slow corners, where the boost then draws about 3.6 uA.
 XMgn      pslow nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgp      pslow pslow  vin   vin  sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98
-XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgc      pslow nbias  gq    vss  sky130_fd_pr__nfet_01v8     w=10   l=2    ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMgk      gq    cutoff vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref sits one pfet_01v8 and one lvt diode below VIN at about 0.1 uA. An lvt
@@ -55,8 +56,9 @@ XCref     vref  vin    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * that a coarse step up changes the unit current over 100 to 160 ns (10 to
 * 90%) and a step down over 120 to 250 ns. The controller drops the two
 * decisions after a step up and the three after a step down, so each ramp
-* ends before the next decision that it uses. The current follows an S
-* curve rather than a line, because the pull-down first drops the gate
+* ends before the next decision that it uses. From the fifth step up of a
+* walk, where the units are small, only one is dropped. The current follows
+* an S curve rather than a line, because the pull-down first drops the gate
 * through XMtp to just above the switch threshold and slows as the gate
 * nears VSS. While slow is low, a tri-state inverter twice the size of the
 * fine driver switches the gate in under 1 ns, for carries and borrows, where
