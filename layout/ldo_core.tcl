@@ -856,8 +856,8 @@ lassign [column $x 0 {
     {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
-    {fet mw2    p 2    1    1 w1    w1    vin   vin}
-    {fet mw3    p 2    1    1 w1    eao   vin   vin}
+    {fet mw2    p 1    0.5  1 w1    w1    vin   vin}
+    {fet mw3    p 1    0.5  1 w1    eao   vin   vin}
     {res rds    1.41 0.52  1  dm    dr}
     {res rdp    0.35 20.17 3  dm    x}
     {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
@@ -886,12 +886,13 @@ lassign [column $x 0 {
     {fet msoff  n 0.42 0.15 1 enb   vset  vss   vss}
     {fet mxrup  p 0.42 0.15 1 ena   xr    vin   vin}
     {fet mswr   p 0.42 0.15 1 enb   xr    d2r   vin}
-    {fet mcsw   p 4    0.15 1 hold  cs    vout  vout}
-    {fet mcs    p 2    0.18 2 vset  ns    cs    vout}
+    {fet mcsw   p 4    0.15 1 hold  ns    cs    vout}
+    {fet mcs    p 2    0.18 2 vset  cs    vout  vout}
     {fet mhd    p 2    0.18 1 vset  hd    vout  vout}
     {fet m2a    p 10   0.15 1 vset  d2    vout  vout}
     {fet m2r    p 2.1  0.15 1 vsetr d2r   vr    vr}
     {fet m2b    p 10   0.15 1 vset  d2    vout  vout}
+    {fet mcsn   n 2    0.15 1 holdb cs    ns    vss}
 }] right top3 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 
@@ -908,6 +909,7 @@ lassign [column $x 0 {
     {fet mvcoff n 0.42 0.15 1 enb   vkc   vss   vss}
     {fet mw1    n 2    0.18 1 ns    w1    wl    vss}
     {fet mwl    n 8    1    1 nbias wl    vss   vss}
+    {fet mwh    n 2    0.15 1 hd    w1    wl    vss}
 }] right top4 names
 set x [expr {[band $names [expr {$right + $BAND_GAP}] {vss vin vout}] + $BAND_GAP}]
 

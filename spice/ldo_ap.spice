@@ -139,7 +139,7 @@ XMbc    x      vk     bc     vss  sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=6 ad=
 * the clamp's offset while it holds.
 
 * detector and threshold, L = 0.18 for less DIBL than M2's length
-XMcs    ns     vset   cs     vout sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMcs    cs     vset   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMcr    ns     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * coupling, bottom plate on VOUT, and the clamp, 4.5 mA at NS 0.9 V at tt
@@ -166,9 +166,10 @@ XMg0    vrest  vrest  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.18 nf=2 ad=2.
 * can never drive EAO up, and a saturated copy adds no gain to either loop.
 
 XMw1    w1     ns     wl     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwh    w1     hd     wl     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMwl    wl     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMw2    w1     w1     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMw3    eao    w1     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMw2    w1     w1     vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMw3    eao    w1     vin    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Light-load bleed
@@ -223,10 +224,14 @@ XMvcoff vkc    enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * the first rise. PARK uses the same detector output as the clear, so that
 * no band of VSET leaves the stage parked for good.
 
-* MCS leg switch, as wide as MCS. Its drop takes a little of the detector's
-* VSG, which may be why the overshoot after a release rose from 249 to
-* 277 mV at tt (load_step), an effect not separated from the others.
-XMcsw   cs     hold   vout   vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MCS leg switch, a transmission gate on the drain side
+* MCS stays in saturation up to its drain at NS plus its own VSG, so the
+* switch's drop there costs the detector nothing. In the source, as first
+* drawn, the same drop came off MCS's VSG and the clamp held VOUT higher
+* after a release. NS spans 0.3 to 1 V, so neither half alone is on over
+* the whole range at 1.62 V.
+XMcsw   ns     hold   cs     vout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcsn   cs     holdb  ns     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VSET detector, one finger of MCS against 8 uA, half of MCR
 * The inverter's pull-up is cut in power-down and HDB is held low, so the
