@@ -53,7 +53,7 @@ Every pin has a defined level in power-down.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/amaldo.toml` as `.ci/run` makes it, on 2026-12-21 (build/signoff/amaldo/spec/table.md of that run). Every figure is simulated on the schematic: no block is drawn yet, so nothing is extracted. The whole-circuit benches run the controller's RTL through d_cosim, except quiescent and power_down, which run its sky130_fd_sc_hd netlist on transistors. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+The tables below are those of the CI run of 2026-12-21, made on the schematic before the repairs of the first circuit's review and before the core was drawn, and they are out of date. Since then ldo_core is drawn and every row runs with it extracted; the figures of each repair are in its note in doc/notes/, with the run that made them, and the current figures are in build/signoff/amaldo/spec/table.md of a CI run. The first of these figures came from `signoff run signoff/amaldo.toml` as `.ci/run` makes it, on 2026-12-21 (build/signoff/amaldo/spec/table.md of that run). Every figure is simulated on the schematic: no block is drawn yet, so nothing is extracted. The whole-circuit benches run the controller's RTL through d_cosim, except quiescent and power_down, which run its sky130_fd_sc_hd netlist on transistors. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ Other targets, outside CI:
 | `make blocks` | runs the AP stage's block benches ap and ap_release at every corner |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
 
-CI_TIME_PARAGRAPH
+`.ci/run` ends with its wall time and its CPU time in all. Both vary with the machine: the same run of 2026-12-21 took 982 s of CPU time on one machine and 3,509 s on another.
 
 ## 5. Files
 
