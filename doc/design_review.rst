@@ -228,7 +228,7 @@ the covering run says otherwise.
 The repaired AP stage, controller and array were handed, with the
 specification and the architecture, to a reviewer who tried to break them
 on the schematic before the core was drawn. A later run of the whole
-circuit with the core extracted added case L1. The table below gives each
+circuit with the core extracted added cases L1 to L3. The table below gives each
 case, the fix and the run that covers it.
 
 .. list-table::
@@ -303,3 +303,24 @@ case, the fix and the run that covers it.
      - Open. Every dip stays within the 150 mV undershoot bound. A
        proportional unwind is described in the note on partial releases.
      - run once outside CI, recorded in the note
+   * - L2
+     - The loop bench's operating points could land in the start hold's
+       held state, where the EA is held and the AP loop is open: 19 of
+       the CI run's loop runs gave no margin, and the planted fault
+       cd_on_x went uncaught (doc/notes/loop-bench-hold-latch.md).
+     - medium
+     - The bench ties HOLD to VSS and HOLDB to VIN through 1 kohm, which
+       carry no current after start-up, and stops if HOLD reads high.
+     - loop bench, rows loop_margin, fvf_margin, boost_margin, their
+       mismatch rows and core_fvf_margin
+   * - L3
+     - A 5 mA step while HOLD is still set, 0.44 us after EN returns
+       from 60 ns low, meets the stage parked and takes VOUT to 3.5 mV
+       (tt, core extracted).
+     - low
+     - None in the circuit: HOLD clears about 1 us after the return,
+       inside the start-up time, and a step 2 us after the return dips
+       VOUT to 1261 mV. The datasheet must bar a load before the
+       start-up time after every rise of EN
+       (doc/notes/ap-hold-high-vout.md).
+     - run once outside CI at tt only, recorded in the note

@@ -852,7 +852,7 @@ set boost_x $x
 lassign [column $x 0 {
     {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
-    {fet mdr    n 2.8  0.15 2 vkm   vkm   vss   vss}
+    {fet mdr    n 2.8  0.15 3 vkm   vkm   vss   vss}
     {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}

@@ -109,10 +109,13 @@ XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=2.7
 XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=38
 XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* rest level of N1: the stack copies MK over a diode 13 times wider than MD
+* rest level of N1: the stack copies MK over a diode 20 times wider than MD
+* At 13 times, with the core extracted, N1 rested up to 0.526 V at ff_hot and
+* 5 mA in 20 mismatch samples and one FVF margin fell to 44.6 degrees; at 20
+* times the same run gives 59.4 degrees and the ss_hot undershoot 144.9 mV.
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMkr    vk     vk     vkm    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=12.36 ps=12.36
 XMk     vin    vk     n1     vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.5 nf=4 ad=4.176 as=2.784 pd=30.54 ps=20.36
 
 * pull-down mirror, 1:30 for up to 200 uA

@@ -69,12 +69,16 @@ def _is_number(text):
 # Loop gain
 # ----------------------------------------------------------------------------
 
-def phase_margin(rows):
+def phase_margin(rows, start_phase=0.0):
     """Phase margin in degrees of a loop gain L given as (f, Re L, Im L).
 
     L is the return ratio taken with negative feedback as positive, so its
-    low-frequency phase is near zero. The margin is 180 degrees plus the
-    unwrapped phase at the first fall of |L| through one."""
+    phase at the lowest frequency of the sweep is that of the poles below it:
+    near 0 for a sweep that starts where the loop is flat, near -90 for one
+    that starts where the loop integrates. start_phase says which, and a
+    phase more than 90 degrees from it there is positive feedback. The
+    margin is 180 degrees plus the unwrapped phase at the first fall of |L|
+    through one."""
     frequency = [row[0] for row in rows]
     if any(b <= a for a, b in zip(frequency, frequency[1:])):
         raise FigureError("frequency does not rise")
@@ -84,7 +88,7 @@ def phase_margin(rows):
     if min(magnitude) <= 0:
         raise FigureError("loop gain of zero")
     phase = _unwrap([math.degrees(math.atan2(row[2], row[1])) for row in rows])
-    if abs(phase[0]) > 90:
+    if abs(phase[0] - start_phase) > 90:
         raise FigureError("positive feedback at the lowest frequency")
     if magnitude[0] < 1:
         raise FigureError("loop gain below one at the lowest frequency")
@@ -96,6 +100,17 @@ def phase_margin(rows):
             crossing = phase[index] + share * (phase[index + 1] - phase[index])
             return 180.0 + crossing
     raise FigureError("loop gain never falls through one")
+
+
+def _sweep(argument):
+    """A loop-gain file, with '@PHASE' after its name where its sweep starts
+    at a phase other than 0 (see phase_margin)."""
+    path, _, start = argument.partition("@")
+    if not start:
+        return path, 0.0
+    if not _is_number(start):
+        raise FigureError(f"start phase '{start}' of {path} is not a number")
+    return path, float(start)
 
 
 def _unwrap(degrees):
@@ -384,7 +399,10 @@ def main(arguments):
     command, rest = arguments[0], arguments[1:]
 
     if command == "margin" and len(rest) >= 2:
-        margins = [phase_margin(read_table(_in_run(path), 3)) for path in rest[1:]]
+        margins = []
+        for argument in rest[1:]:
+            path, start_phase = _sweep(argument)
+            margins.append(phase_margin(read_table(_in_run(path), 3), start_phase))
         print(f"{rest[0]} = {min(margins):.3f}")
 
     elif command == "steps" and len(rest) == 1:

@@ -145,6 +145,15 @@ Iset   0    set  {loaded*iload/10}
 Igp    xcore.xap.gp  0  dc 0
 Ign    xcore.xap.gn  0  dc 0
 
+* The start-hold latch is bistable while EN is high, and an operating point
+* may land with HOLD set: the EA is then held, VSET sags and PARK half lifts
+* X. After start-up HOLD stays cleared, so the bench ties HOLD to VSS and
+* HOLDB to VIN through 1 kohm, which carry no current in that state and leave
+* the other no operating point (a .nodeset was tried first and the solver
+* still ended with HOLD at 1.55 V at tt and 5 mA, code 0).
+Rhold  xcore.xap.hold   0    1k
+Rholdb xcore.xap.holdb  vin  1k
+
 * ----------------------------------------------------------------------------
 * Injection
 * ----------------------------------------------------------------------------
@@ -158,7 +167,7 @@ In     0  xcore.xap.ns  dc 0  ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns varray#branch
+save x xr vout il xcore.eao xcore.xap.gp xcore.xap.gn xcore.xap.n1 xcore.xap.ns xcore.xap.hold varray#branch
 
 * ----------------------------------------------------------------------------
 * Set-current code
@@ -265,7 +274,11 @@ set ign = "$&ign"
 * there sits where the hold-off's 4 uA balances it, about 70 mV above VREF,
 * and its loop gain stays below one, so that state has no AP figure. Its NS
 * loop is swept from 300 kHz, above where the EA and the clamp's integrator
-* share control of VOUT. The boost state's two loops have their own figure.
+* share control of VOUT, so zero to two of its poles lie below the sweep and
+* its phase there is between -180 and 0 degrees (-100 to 0 over the mismatch
+* samples of the run of 2026-12-22). The post reads that file with a start
+* phase of -90 degrees (tb/figures.py, phase_margin). The boost state's two
+* loops have their own figure.
 
 foreach k 1 2 3 4
   alter @Igp[dc] = 0
@@ -317,6 +330,10 @@ foreach k 1 2 3 4
   let n1s = v(xcore.xap.n1)
   let nss = v(xcore.xap.ns)
   let ias = -i(varray)*1000
+  let hs = v(xcore.xap.hold)
+  if hs gt 0.9
+    echo "Error: HOLD reads $&hs V in the $state state, so the EA is held"
+  end
   echo "x_v_$state = $&xs"
   echo "vout_mv_$state = $&vs"
   echo "n1_v_$state = $&n1s"

@@ -62,6 +62,25 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.phase_margin(loop_rows(1000, [1e3, 1e6], sign=-1.0))
 
+    def test_sweep_from_integrating_region(self):
+        # an integrator to 10 Hz and a pole at 100 MHz, swept from 300 kHz
+        rows = [row for row in loop_rows(1e5, [10, 1e8]) if row[0] >= 3e5]
+        self.assertLess(math.degrees(math.atan2(rows[0][2], rows[0][1])), -90)
+        expected = two_pole_margin(1e5, 10, 1e8)
+        self.assertAlmostEqual(figures.phase_margin(rows, start_phase=-90), expected, delta=0.3)
+
+    def test_sweep_from_integrating_region_positive_feedback_fails(self):
+        rows = [row for row in loop_rows(1e5, [10, 1e8], sign=-1.0) if row[0] >= 3e5]
+        with self.assertRaises(figures.FigureError):
+            figures.phase_margin(rows, start_phase=-90)
+
+    def test_garbled_start_phase_fails(self):
+        path = write(loop_rows(1000, [1e3, 1e6]), "frequency real imag")
+        result = subprocess.run([sys.executable, FIGURES, "margin", "m", path + "@minus90"],
+                                capture_output=True, text=True)
+        os.unlink(path)
+        self.assertNotEqual(result.returncode, 0)
+
     def test_no_crossing_fails(self):
         with self.assertRaises(figures.FigureError):
             figures.phase_margin(loop_rows(0.5, [1e3]))

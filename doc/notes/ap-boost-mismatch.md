@@ -32,3 +32,14 @@ With MPA at 170 fingers, MDN at 1:10 and 8 pF of damping, the FVF margin at ff_h
 | ss_cold, 0 mA | 49.0 to 58.4  | 64.8 to 74.6     |
 
 ss_cold with 5 mA was run over 20 samples with MDR at 4.2 um only, and gave 77.2 to 86.1 degrees of FVF margin and 69.0 to 77.7 degrees of AP margin.
+
+## 5. Extracted core
+
+With the core extracted (the CI run of commit ab13fec, then `signoff sim signoff/amaldo.toml loop --corner ff_hot --at iload=0.005 --samples 20`, 2026-12-22), one of 20 samples gave 44.56 degrees of FVF margin at ff_hot and 5 mA, in the state with the code at 0. Its N1 rested at 0.526 V against 0.446 to 0.514 V in the others, and the boost state of that sample needed 65.7 uA to hold X against 1.0 to 10.7 uA. The same 20 samples on the schematic (`--schematic`) gave 51.6 to 72.1 degrees; there too the worst sample had the highest N1 (0.531 V). The draws of the two runs differ, as the extracted netlist names its devices in another order.
+
+| Change | ff_hot, 5 mA, 20 samples, core extracted | N1 at rest over the samples | undershoot, ss_hot (load_step, extracted) | undershoot_wake, ss_hot |
+|--------|------------------------------------------|-----------------------------|-------------------------------------------|--------------------------|
+| none (MDR 5.6 um, 13 times MD) | 44.6 to 69.3 deg | 0.446 to 0.526 V | 141.5 mV (CI run of ab13fec) | 141.0 mV |
+| MDR 8.4 um, 20 times MD (kept) | 59.4 to 70.3 deg | 0.440 to 0.492 V | 144.9 mV | 144.2 mV |
+
+The wider diode lowers the rest level of N1, so MB rests lower in every sample. The cost is 3.4 mV of undershoot at ss_hot, and ring_wake at ss_hot rose from 9.58 to 10.03 mVpp (listed in signoff/pending with the ring row).
