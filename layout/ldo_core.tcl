@@ -853,7 +853,7 @@ lassign [column $x 0 {
     {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
     {fet mdr    n 2.8  0.15 3 vkm   vkm   vss   vss}
-    {fet mbp    p 4    0.5  1 pb    pb    vin   vin}
+    {fet mbp    p 4    0.5  4 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
     {fet mw2    p 1    0.5  1 w1    w1    vin   vin}
@@ -867,7 +867,7 @@ lassign [column $x 0 {
     {fet mn1off n 0.42 0.15 1 enb   n1    vss   vss}
     {fet mk     n 4.8  0.5  4 vk    n1    vin   vss}
     {fet mn1    n 4.8  1    4 gn    n1    vss   vss}
-    {fet mbn    n 1    1    1 gn    pb    vss   vss}
+    {fet mbn    n 2    1    2 gn    pb    vss   vss}
     {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
     {fet mgpoff p 0.42 0.18 1 ena   gp    vin   vin}
 }] right top2 names

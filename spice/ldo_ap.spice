@@ -91,12 +91,16 @@ XCd10   dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * about 35 ns, so the boost acts on the edge of a droop only and is armed
 * again a few hundred ns after the soft start has moved VOUT by 1.4 V.
 
-* local PMOS bias, 0.5 uA
+* local PMOS bias, 2 uA
 * The sink is gated from GN rather than NBIAS. While VOUT ramps, CC pushes
 * charge into PB that a fixed 0.5 uA sink would take microseconds to remove,
-* and GN rises with the same ramp and opens the sink.
-XMbn    pb     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbp    pb     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* and GN rises with the same ramp and opens the sink. After a short EN low
+* VOUT does not ramp, and PB and GP come down from VIN on the sink alone:
+* at 0.5 uA the boost was still unarmed 2 us after the return at ss_cold and
+* a 5 mA step took VOUT to 25 mV. At 2 uA, with MBP four times wider so that
+* MP, MKS and MKS2 keep their currents, the same step dips VOUT to 1290 mV.
+XMbn    pb     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMbp    pb     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * detector pull-up, 4.8 uA, which sets how fast N1 charges on a droop
 * Twice the first value, because N1 carries the layout's wire load.

@@ -2,6 +2,9 @@
 * ----------------------------------------------------------------------------
 * ap_blink.sp   EN rising from rest, then low for a while and high again
 * ----------------------------------------------------------------------------
+* 2 us after EN returns, the start-up time, a 0 to 5 mA step in 10 ns tests
+* that the stage is ready for a load again, droop boost armed. The figures
+* of the return without load are taken before that step.
 
 .param toff=300n
 
@@ -47,14 +50,15 @@ Cw_xr  xr   0  10f
 XMpd   vout  enb  0  0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 Xload  vout 0  set  bench_load
-Iset   0    set  0
+Iset   0    set  PWL(0 0  {4.001u + toff + 2u} 0  {4.011u + toff + 2u} 0.5m)
 
 * EN's return as a node that the control section can read
 Vback  tback  0  {4.001u + toff}
+Vstep  tstep  0  {4.001u + toff + 2u}
 
 .control
 set num_threads=1
-save tback vin#branch vout xcore.xap.ns
+save tback tstep vin#branch vout xcore.xap.ns
 tran 1n 8u
 let isupply = -i(vin)
 
@@ -63,13 +67,19 @@ meas tran iwpk max isupply from=0.2u to=3.5u
 meas tran vwpk max v(vout) from=0.2u to=3.5u
 meas tran nwpk max v(xcore.xap.ns) from=0.2u to=3.5u
 
-* EN low for toff, then high
+* EN low for toff, then high, up to the load step 2 us later
 let back = v(tback)[0]
+let step = v(tstep)[0]
+let settled = step - 0.5u
 meas tran vback find v(vout) at=$&back
-meas tran vbmin min v(vout) from=$&back to=8u
-meas tran ibpk max isupply from=$&back to=8u
-meas tran nbpk max v(xcore.xap.ns) from=$&back to=8u
-meas tran vbend avg v(vout) from=7.5u to=8u
+meas tran vbmin min v(vout) from=$&back to=$&step
+meas tran ibpk max isupply from=$&back to=$&step
+meas tran nbpk max v(xcore.xap.ns) from=$&back to=$&step
+meas tran vbend avg v(vout) from=$&settled to=$&step
+
+* the load step
+meas tran vstep find v(vout) at=$&step
+meas tran vsmin min v(vout) from=$&step to=8u
 
 let wake_peak_ma = iwpk*1e3
 let wake_max_mv = vwpk*1e3
@@ -82,6 +92,7 @@ end
 let blink_back_mv = vback*1e3
 let blink_clamp_gate_mv = nbpk*1e3
 let blink_end_mv = vbend*1e3
+let blink_step_mv = (vstep - vsmin)*1e3
 echo "wake_peak_ma = $&wake_peak_ma"
 echo "wake_max_mv = $&wake_max_mv"
 echo "wake_clamp_gate_mv = $&wake_clamp_gate_mv"
@@ -90,5 +101,6 @@ echo "blink_dip_mv = $&blink_dip_mv"
 echo "blink_back_mv = $&blink_back_mv"
 echo "blink_clamp_gate_mv = $&blink_clamp_gate_mv"
 echo "blink_end_mv = $&blink_end_mv"
+echo "blink_step_mv = $&blink_step_mv"
 .endc
 .end

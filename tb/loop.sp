@@ -258,13 +258,56 @@ let x0 = v(x)
 set gp0 = "$&gp0"
 set gn0 = "$&gn0"
 set x0 = "$&x0"
-alter @Igp[dc] = 1e-8
-alter @Ign[dc] = 1e-8
+* GP rests on PB, and GN sets PB's sink, so each current moves both gates.
+* Two probes of 100 nA, one at each gate, give the 2 by 2 resistance matrix,
+* and the currents for 15 mV at both gates follow from it, with two
+* corrections through the same matrix. A first version
+* took each resistance alone from a 10 nA probe, a shift below the solver's
+* tolerance (reltol 1e-3, about 1 mV on these nodes): once PB was made
+* stiffer, that probe read 17 kohm at ff_hot and GP sat 59 mV below rest in
+* place of 15 mV. The shifts reached are printed and checked.
+alter @Igp[dc] = 1e-7
+alter @Ign[dc] = 0
 op
-let igp = 0.015e-8/($gp0 - v(xcore.xap.gp))
-let ign = 0.015e-8/($gn0 - v(xcore.xap.gn))
+let rpp = ($gp0 - v(xcore.xap.gp))/1e-7
+let rnp = ($gn0 - v(xcore.xap.gn))/1e-7
+set rpp = "$&rpp"
+set rnp = "$&rnp"
+alter @Igp[dc] = 0
+alter @Ign[dc] = 1e-7
+op
+let rpn = ($gp0 - v(xcore.xap.gp))/1e-7
+let rnn = ($gn0 - v(xcore.xap.gn))/1e-7
+let det = $rpp*rnn - rpn*$rnp
+let igp = 0.015*(rnn - rpn)/det
+let ign = 0.015*($rpp - $rnp)/det
 set igp = "$&igp"
 set ign = "$&ign"
+set det = "$&det"
+set rpn = "$&rpn"
+set rnn = "$&rnn"
+* one correction with the same matrix, as GP's shift bends slightly
+repeat 2
+  alter @Igp[dc] = $igp
+  alter @Ign[dc] = $ign
+  op
+  let ep = 0.015 - ($gp0 - v(xcore.xap.gp))
+  let en = 0.015 - ($gn0 - v(xcore.xap.gn))
+  let igp = $igp + (ep*$rnn - en*$rpn)/$det
+  let ign = $ign + (en*$rpp - ep*$rnp)/$det
+  set igp = "$&igp"
+  set ign = "$&ign"
+end
+alter @Igp[dc] = $igp
+alter @Ign[dc] = $ign
+op
+let dgp = ($gp0 - v(xcore.xap.gp))*1000
+let dgn = ($gn0 - v(xcore.xap.gn))*1000
+echo "gp_shift_mv = $&dgp"
+echo "gn_shift_mv = $&dgn"
+if abs(dgp - 15) gt 2 or abs(dgn - 15) gt 2
+  echo "Error: the detector gates moved by $&dgp and $&dgn mV in place of 15 mV"
+end
 
 * ----------------------------------------------------------------------------
 * Loop gains in each state
