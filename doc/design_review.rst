@@ -228,7 +228,7 @@ the covering run says otherwise.
 The repaired AP stage, controller and array were handed, with the
 specification and the architecture, to a reviewer who tried to break them
 on the schematic before the core was drawn. A later run of the whole
-circuit with the core extracted added cases L1 to L3. The table below gives each
+circuit with the core extracted added cases L1 to L5. The table below gives each
 case, the fix and the run that covers it.
 
 .. list-table::
@@ -324,3 +324,22 @@ case, the fix and the run that covers it.
        start-up time after every rise of EN
        (doc/notes/ap-hold-high-vout.md).
      - run once outside CI at tt only, recorded in the note
+   * - L4
+     - A 5 mA step 2 us after EN returns from 60 ns low took VOUT to
+       25 mV at ss_cold and 780 mV at ss_hot (core extracted): PB and GP
+       came down from VIN on a 0.5 uA sink, so the droop boost was not
+       re-armed (doc/notes/ap-blink-rearm.md).
+     - high
+     - The local PMOS bias runs at 2 uA, MBN and MBP four times wider,
+       so that PB settles 1.4 us after the return at ss_cold. The step
+       now dips VOUT by 93 to 139 mV.
+     - ap_blink bench, project row blink_step (at most 150 mV, every
+       corner, after 60 ns and 300 ns low)
+   * - L5
+     - The loop bench's boost state took the detector gates' resistance
+       from a 10 nA probe whose shift lay within the solver's tolerance;
+       with the stiffer PB it put GP 59 mV below rest in place of 15 mV.
+     - medium
+     - The currents come from the gates' 2 by 2 resistance matrix with
+       two corrections, and the shifts are printed and checked.
+     - loop bench, row boost_margin

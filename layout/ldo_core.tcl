@@ -852,7 +852,7 @@ set boost_x $x
 lassign [column $x 0 {
     {fet mvkoff n 0.42 0.15 1 enb   vk    vss   vss}
     {fet mkr    n 1    0.5  1 vk    vk    vkm   vss}
-    {fet mdr    n 2.8  0.15 3 vkm   vkm   vss   vss}
+    {fet mdr    n 2.8  0.15 2 vkm   vkm   vss   vss}
     {fet mbp    p 4    0.5  4 pb    pb    vin   vin}
     {fet mks    p 2    0.5  1 pb    vk    vin   vin}
     {fet mks2   p 2    0.5  1 pb    vkc   vin   vin}
@@ -867,7 +867,7 @@ lassign [column $x 0 {
     {fet mn1off n 0.42 0.15 1 enb   n1    vss   vss}
     {fet mk     n 4.8  0.5  4 vk    n1    vin   vss}
     {fet mn1    n 4.8  1    4 gn    n1    vss   vss}
-    {fet mbn    n 2    1    2 gn    pb    vss   vss}
+    {fet mbn    n 2    1    2 nbias pb    vss   vss}
     {fet mp     p 4.8  0.5  8 gp    n1    vin   vin}
     {fet mgpoff p 0.42 0.18 1 ena   gp    vin   vin}
 }] right top2 names
@@ -970,7 +970,7 @@ set rn_x [lindex $DEV(rn,box) 0]
 
 # GP and GN down from their resistors, top plates joined on m4
 riser gp $gp_x {mp mgpoff rb} $feed
-riser gn $gn_x {mn1 mbn} $feed
+riser gn $gn_x {mn1} $feed
 riser gn [expr {$rn_x + 0.6}] rn $feed
 foreach xv [list $gp_x $gn_x [expr {$rn_x + 0.6}]] net {gp gn gn} { via v3 $net $xv $feed }
 lassign $DEV(cc,plate) - py1 px2

@@ -91,15 +91,16 @@ XCd10   dr     vin    sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * about 35 ns, so the boost acts on the edge of a droop only and is armed
 * again a few hundred ns after the soft start has moved VOUT by 1.4 V.
 
-* local PMOS bias, 2 uA
-* The sink is gated from GN rather than NBIAS. While VOUT ramps, CC pushes
-* charge into PB that a fixed 0.5 uA sink would take microseconds to remove,
-* and GN rises with the same ramp and opens the sink. After a short EN low
-* VOUT does not ramp, and PB and GP come down from VIN on the sink alone:
-* at 0.5 uA the boost was still unarmed 2 us after the return at ss_cold and
-* a 5 mA step took VOUT to 25 mV. At 2 uA, with MBP four times wider so that
-* MP, MKS and MKS2 keep their currents, the same step dips VOUT to 1290 mV.
-XMbn    pb     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* local PMOS bias, 2 uA from NBIAS
+* PB and GP rest at VIN in power-down and come down on this sink when EN
+* rises. At 0.5 uA, gated from GN so that the VOUT ramp of the first wake-up
+* opened it, the boost was still unarmed 2 us after a 60 ns EN low at
+* ss_cold, where VOUT does not ramp, and a 5 mA step took VOUT to 25 mV. At
+* 2 uA, with MBP four times wider so that MP, MKS and MKS2 keep their
+* currents, PB settles within 1.4 us. Gated from GN at 2 uA, a release lifted
+* GN through CN and the sink pulled PB down, which raised the undershoot of
+* the next step at ff_hot to 157 mV; from NBIAS it is 128 mV.
+XMbn    pb     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMbp    pb     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * detector pull-up, 4.8 uA, which sets how fast N1 charges on a droop
@@ -113,13 +114,15 @@ XMn1    n1     gn     vss    vss  sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=2.7
 XRn     nbias  gn     vss    sky130_fd_pr__res_high_po w=0.35 l=38
 XCn     gn     vout   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* rest level of N1: the stack copies MK over a diode 20 times wider than MD
-* At 13 times, with the core extracted, N1 rested up to 0.526 V at ff_hot and
-* 5 mA in 20 mismatch samples and one FVF margin fell to 44.6 degrees; at 20
-* times the same run gives 59.4 degrees and the ss_hot undershoot 144.9 mV.
+* rest level of N1: the stack copies MK over a diode 13 times wider than MD
+* With MBP at 4 um, one of 20 mismatch samples at ff_hot and 5 mA rested N1
+* at 0.526 V and gave 44.6 degrees of FVF margin. MBP at 16 um matches MP
+* better, and the same run gives 59.6 degrees. A diode 20 times wider also
+* mended it, but cost 3 mV of undershoot and took the ripple at ff_hot and
+* 5 mA to 10.14 mVpp (doc/notes/ap-boost-mismatch.md).
 XMks    vk     pb     vin    vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMkr    vk     vk     vkm    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=3 ad=1.624 as=1.624 pd=12.36 ps=12.36
+XMdr    vkm    vkm    vss    vss  sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
 XMk     vin    vk     n1     vss  sky130_fd_pr__nfet_01v8 w=19.2 l=0.5 nf=4 ad=4.176 as=2.784 pd=30.54 ps=20.36
 
 * pull-down mirror, 1:30 for up to 200 uA

@@ -48,8 +48,8 @@ Every pin has a defined level in power-down.
 | VOUT | output | 1.4 V, 0 to 5 mA, on 100 pF of cap_mim_m3_1 | pulled to VSS |
 | VREF | input | 1.4 V, gate load only | gate load only |
 | CLK | input | 10 MHz | gated inside |
-| EN | input | high enables, asynchronous | low |
-| READY | output | high once the integrator runs | low |
+| EN | input | high enables, asynchronous; the load may rise only once the start-up time (2 us) has passed since EN rose, after a short low as well | low |
+| READY | output | high once the integrator runs, about 1 us after EN rises; it does not say that VOUT is ready for a load | low |
 
 ## 3. Results
 

@@ -20,4 +20,4 @@ With VOUT 15 mV above its level at the return, VOUT still drains by about 60 mV/
 
 A load step while HOLD is set meets the stage parked and VOUT falls at the load over C_OUT, 50 mV/ns for 5 mA on 100 pF: the step 0.44 us after the return took VOUT to 3.5 mV. That is inside the start-up time, and no row steps the load there; the undershoot_wake row steps 2 us after EN rises. The datasheet must say that the load may rise only after the start-up time from every rise of EN, including the return from a short low.
 
-Only tt was run. The same cases at ss_cold and ss_hot are not run yet.
+At ss_cold and ss_hot the same 60 ns case with the step 2 us after the return, past the start-up time, took VOUT to 25 mV and 780 mV although HOLD had cleared about 0.9 us after the return. That was a second fault, the droop boost not re-armed, mended in doc/notes/ap-blink-rearm.md and now covered by the row blink_step at every corner.

@@ -36,4 +36,4 @@ The table below gives phase_margin_deg and fvf_margin_deg at each corner and loa
 | ff_hot | 0 | 78.9 | 79.4 | 70.7 | 73.7 |
 | ff_hot | 5 mA | 75.0 | 75.6 | 63.7 | 64.6 |
 
-These runs used a copy of tb/loop.sp in build/ with the cutoff input of ldo_array tied to VSS, because the bench does not yet connect the port that the array gained in the ring repair. Without it every loop run stops on "Too few parameters for subcircuit type ldo_array".
+These runs used a copy of tb/loop.sp in build/ with the cutoff input of ldo_array tied to VSS, because the bench did not yet connect the port that the array gained in the ring repair. tb/loop.sp now connects it (held at VSS through 1 kohm), so the copy is no longer needed.
