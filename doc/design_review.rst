@@ -330,9 +330,11 @@ case, the fix and the run that covers it.
        came down from VIN on a 0.5 uA sink, so the droop boost was not
        re-armed (doc/notes/ap-blink-rearm.md).
      - high
-     - The local PMOS bias runs at 2 uA, MBN and MBP four times wider,
-       so that PB settles 1.4 us after the return at ss_cold. The step
-       now dips VOUT by 93 to 139 mV.
+     - The local PMOS bias runs at 2 uA from NBIAS, MBN and MBP four
+       times wider, so that PB settles 1.4 us after the return at
+       ss_cold. The sink was first left gated from GN, which a release
+       then opened and fired the boost in the overshoot (157 mV of
+       undershoot on the next step at ff_hot).
      - ap_blink bench, project row blink_step (at most 150 mV, every
        corner, after 60 ns and 300 ns low)
    * - L5

@@ -153,7 +153,7 @@ def main(jobs):
         handle.write("\n".join(lines) + "\n")
 
     for bench, label, command, returncode, rows, output in results:
-        if returncode != 0:
+        if verdict(returncode, rows, output).startswith("failed to run"):
             print(f"crossings: {bench} at {label} failed to run\n{output}", file=sys.stderr)
     print(f"crossings: {len(results)} runs, {failures} with a miss or a failure, table in {TABLE}")
 

@@ -317,10 +317,11 @@ end
 * there sits where the hold-off's 4 uA balances it, about 70 mV above VREF,
 * and its loop gain stays below one, so that state has no AP figure. Its NS
 * loop is swept from 300 kHz, above where the EA and the clamp's integrator
-* share control of VOUT, so zero to two of its poles lie below the sweep and
-* its phase there is between -180 and 0 degrees (-100 to 0 over the mismatch
-* samples of the run of 2026-12-22). The post reads that file with a start
-* phase of -90 degrees (tb/figures.py, phase_margin). The boost state's two
+* share control of VOUT, so poles and a zero of that region lie below the
+* sweep, and its phase at 300 kHz ran from -100 to +13 degrees over the
+* mismatch samples of two runs of 2026-12-22. The post reads that file with
+* a start phase of -45 degrees, which takes -135 to +45 degrees there as
+* negative feedback (tb/figures.py, phase_margin). The boost state's two
 * loops have their own figure.
 
 foreach k 1 2 3 4

@@ -53,38 +53,56 @@ Every pin has a defined level in power-down.
 
 ## 3. Results
 
-The tables below are those of the CI run of 2026-12-21, made on the schematic before the repairs of the first circuit's review and before the core was drawn, and they are out of date. Since then ldo_core is drawn and every row runs with it extracted; the figures of each repair are in its note in doc/notes/, with the run that made them, and the current figures are in build/signoff/amaldo/spec/table.md of a CI run. The first of these figures came from `signoff run signoff/amaldo.toml` as `.ci/run` makes it, on 2026-12-21 (build/signoff/amaldo/spec/table.md of that run). Every figure is simulated on the schematic: no block is drawn yet, so nothing is extracted. The whole-circuit benches run the controller's RTL through d_cosim, except quiescent and power_down, which run its sky130_fd_sc_hd netlist on transistors. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+The figures below come from `signoff run signoff/amaldo.toml --only spec` on commit bcb20c1, 2026-12-22 (build/signoff/amaldo/spec/table.md of that run). The two mismatch rows of the loop margins gave no value in 8 of their 80 runs there, because the post read the clamp state's sweep with too narrow a start phase; their figures are those of the same run folders read again by the post of the next commit, which `.ci/run` uses. Every row runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C) unless it says otherwise.
+
+"Extracted" means that the bench runs ldo_core (the AP stage, the replica, both EAs and their compensation) as extracted from its layout with `signoff`'s parasitic extraction, and the other blocks (bias, comparator, array, cut-off) from their schematics. "Schematic" means that no drawn block is in the bench. The whole-circuit benches run the controller's RTL through d_cosim, except quiescent and power_down, which run its sky130_fd_sc_hd netlist on transistors. signoff's own status column says "on the schematic" for every row of this configuration.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Undershoot, 0 to 5 mA in 10 ns | at most 150 mV | 121.2 mV | ss_hot | met, schematic |
-| Undershoot 2 us and 0.3 us after a release (project row) | at most 150 mV | 118.7 mV | ss_hot | met, schematic |
-| Ripple at 0 mA | at most 10 mVpp | 0.34 mVpp | ss_hot | met, schematic |
-| Ripple at 5 mA | at most 10 mVpp | 5.82 mVpp | ff_hot | met, schematic |
-| \|VOUT-VREF\| at 5 mA, whole circuit | at most 25 mV | 3.11 mV | ss_hot | met, schematic |
-| \|VOUT-VREF\| from 1 to 5 mA, mean + 3 sigma, 20 samples | at most 25 mV | 5.19 mV | ss_cold | met, schematic |
-| EN to 2% of final at 1 mA | at most 2 us | 1.02 us | ss_hot | met, schematic |
+| Undershoot, 0 to 5 mA in 10 ns | at most 150 mV | 138.4 mV | ss_hot | met, extracted |
+| Undershoot 2 us and 0.3 us after a release (project row) | at most 150 mV | 136.9 mV | ss_hot | met, extracted |
+| Undershoot 2 us after EN rises (project row) | at most 150 mV | 137.9 mV | ss_hot | met, extracted |
+| Undershoot 2 us after EN returns from 60 or 300 ns low (project row) | at most 150 mV | 134.6 mV | ss_hot | met, extracted |
+| Ring after each load edge (project row) | at most 10 mVpp | 9.93 mVpp | ss_cold | met, extracted |
+| Ring after the wake-up step (project row) | at most 10 mVpp | 5.73 mVpp | ss_cold | met, extracted |
+| Settling from 1 us after each load edge (project row) | at most 25 mV | 21.5 mV | ff_hot | met, extracted |
+| Ripple at 0 mA | at most 10 mVpp | 0.04 mVpp | ss_hot | met, extracted |
+| Ripple at 5 mA | at most 10 mVpp | 9.88 mVpp | ff_hot | met, extracted |
+| \|VOUT-VREF\| at 5 mA, whole circuit | at most 25 mV | 2.41 mV | ss_hot | met, extracted |
+| \|VOUT-VREF\| from 1 to 5 mA, mean + 3 sigma, 20 samples | at most 25 mV | 4.61 mV | ss_cold | met, extracted |
+| EN to 2% of final at 1 mA | at most 2 us | 1.27 us | ss_cold | met, extracted |
 | Coarse step over the mean, 1.62 and 1.98 V | 0.5 to 1.5 | 0.997 to 1.003 | ff_hot | met, schematic |
-| Quiescent current, clock running | at most 120 uA | 87.6 uA | tt | met, schematic |
-| Power-down current | at most 5 uA | 1.22 uA | ff_hot | met, schematic |
-| AP loop phase margin, 0 and 5 mA | at least 45 deg | 71.6 deg | ff_hot, 0 mA | met, schematic |
-| FVF loop phase margin, 0 and 5 mA | at least 45 deg | 49.5 deg | ss_cold, 0 mA | met, schematic |
-| Replica loop phase margin | at least 45 deg | 55.0 deg | ff_hot | met, schematic |
-| Supply rejection at 1 MHz, 5 mA (stretch) | at most -14 dB | -10.1 dB | ss_hot | missed, schematic |
+| Quiescent current, clock running, tt | at most 120 uA | 111.9 uA | tt | met, extracted |
+| Power-down current | at most 5 uA | 1.23 uA | ff_hot | met, extracted |
+| AP loop phase margin, 0 and 5 mA | at least 45 deg | 63.7 deg | tt, 0 mA | met, extracted |
+| FVF loop phase margin, 0 and 5 mA | at least 45 deg | 60.7 deg | ss_cold, 0 mA | met, extracted |
+| AP and FVF margins, 20 mismatch samples at ss_cold and ff_hot (project rows) | at least 45 deg | 63.6 and 55.0 deg | ss_cold, 0 mA | met, extracted |
+| AP and FVF margins with the droop boost held engaged (project row) | at least 45 deg | 27.1 deg | ff_hot, 5 mA | missed, extracted; in signoff/pending |
+| Replica loop phase margin | at least 45 deg | 50.0 deg | ff_hot | met, extracted |
+| Clamp current at rest, every one of 20 samples at tt and ff_hot (project row) | at most 5 uA | 1.43 uA | ff_hot | met, extracted |
+| Analog supply current at rest, every one of 20 samples (project row) | at most 320 uA | 268.2 uA | ff_hot | met, extracted |
+| Supply rejection at 1 MHz, 5 mA (stretch) | at most -14 dB | -5.7 dB | ss_hot | missed, extracted |
 | Model against transistors, controller bench, controller flow | | | | not built yet |
 
-The load step also prints the datasheet's figures. At 5 mA the array carries 67 to 73% of the load and MPA sits within 2% of the set current that the replica defines (1.34 to 1.69 mA over the corners). A 5 to 0 mA release overshoots by 190 to 235 mV. Only at ss_cold does VOUT return within 10 mV of its no-load level before the next step, 2 us later (1.96 us). At the other corners the code's last coarse steps down, about 1.7 us after the release, still disturb VOUT at that time (by 20 to 45 mV at ff_hot).
+The quiescent row is judged at tt. The same bench gives 271.2 uA at ff_hot, 102.3 uA at ss_cold and 98.4 uA at ss_hot (`signoff sim signoff/amaldo.toml quiescent --corner ff_hot,ss_cold,ss_hot` on commit bcb20c1); the datasheet must state the ff_hot figure, which was 219 uA before the repairs of issue 6.
 
-The project adds rows of its own on the blocks' budgets, judged in the same run and listed below.
+The project's rows on the blocks' budgets, judged in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | EA DC gain | at least 40 dB | 42.2 dB | ss_hot | met, schematic |
 | EA output above its tail node | at least 100 mV | 498 mV | ff_hot | met, schematic |
-| Comparator decision for 1 mV | at most 20 ns | 5.74 ns | ss_cold | met, schematic |
-| Comparator kickback on X | at most 1 mV | 0.32 mV | ss_hot | met, schematic |
-| Comparator offset, sigma of 20 samples | at most 5 mV | 3.83 mV | tt | met, schematic |
+| Comparator decision for 1 mV | at most 20 ns | 5.63 ns | ss_cold | met, schematic |
+| Comparator kickback on X | at most 1 mV | 0.38 mV | ss_hot | met, schematic |
+| Comparator offset, sigma of 20 samples | at most 5 mV | 3.07 mV | tt | met, schematic |
 | Bias lines settled after enable | at most 300 ns | 201 ns | ss_hot | met, schematic |
+| Cut-off threshold over the set current, every one of 20 samples | 0.03 to 0.12 | 0.043 to 0.089 | tt | met, schematic |
+| Coarse step up settled before the decision | at most 240 ns | 218 ns | ss_hot, 1.98 V | met, schematic |
+| Supply current 2 to 3 us after EN falls | at most 5 uA | 0.31 uA | ff_hot | met, extracted |
+| Peak supply current after EN returns from a short low | at most 5 mA | 1.43 mA | ff_hot | met, extracted |
+| Peak supply current on the first wake-up | at most 5 mA | 3.67 mA | ss_cold | met, extracted |
+
+`make crossings` runs each block's shortest bench at six crossed corners outside CI; doc/crossings.rst holds its table of 2026-12-22, misses included: the load step at ff, 85 C, 1.62 V (172 mV of undershoot after a release), coarse_on_part at ss, 85 C, 1.98 V and the boost margin. They stand in signoff/pending (doc/notes/crossings-misses.md). The area of the drawn core is 37,478 um^2 (signoff/core.toml). doc/design_review.rst lists each fault found in review with its fix and covering run.
 
 ## 4. Building and sign-off
 

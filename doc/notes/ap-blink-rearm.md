@@ -18,11 +18,19 @@ Judged on the same copy at ss_cold with the edit made in the extracted netlist (
 | MBN and MBP four times (2 uA; MP, MKS, MKS2 keep their currents) | 1290 mV; PB at rest again 1.4 us after the return |
 | the same, with MKS, MKR and MDR twice as well | 1313 mV, N1 overshoots to 0.68 V during the re-arm |
 
-The first change was kept, on the schematic and in the layout (MBN two fingers of 2 um, MBP four of 4 um); LVS matches. It costs 1.5 uA of quiescent current.
+The first change was taken into the design, on the schematic and in the layout (MBN two fingers of 2 um, MBP four of 4 um); LVS matches. It costs 1.5 uA of quiescent current. In the CI run of its commit (65c51ee) it lifted the undershoot of the step that follows a release at ff_hot from 104 to 157 mV and the ripple at 5 mA there to 10.11 mVpp: a release lifts GN through CN, and the fourfold sink, gated from GN, then pulled PB down and fired the boost in the overshoot (overshoot 282 mV). The sink was then moved to NBIAS, a fixed 2 uA that the VOUT ramp no longer opens; at 2 uA the ramp's charge in PB is still removed in time (undershoot_wake 101 mV and wake_inrush 3.67 mA at ss_cold).
+
+| Sink | blink_step, ss_cold | undershoot, ff_hot | ripple at 5 mA, ff_hot | wake_inrush, ss_cold |
+|---|---|---|---|---|
+| 0.5 uA from GN (before) | VOUT to 25 mV | 104 mV | 9.53 mVpp | 3.68 mA |
+| 2 uA from GN | 93.0 mV | 157.0 mV | 10.11 mVpp | 4.91 mA |
+| 2 uA from NBIAS (kept) | 99.0 mV | 127.6 mV | 9.88 mVpp | 3.67 mA |
+
+The last line's ff_hot figures are with MDR back at 5.6 um (doc/notes/ap-boost-mismatch.md); its ss_cold figures were taken with MDR at 8.4 um.
 
 ## Result
 
-A new project row, blink_step, steps 0 to 5 mA 2 us after EN returns from 60 ns and from 300 ns low, at every corner, at most 150 mV. With the fix (`signoff sim ... ap_blink`, core extracted, 2026-12-22):
+A new project row, blink_step, steps 0 to 5 mA 2 us after EN returns from 60 ns and from 300 ns low, at every corner, at most 150 mV. With the 2 uA sink gated from GN (`signoff sim ... ap_blink`, core extracted, 2026-12-22); the kept design's figures are in the CI run named in the README:
 
 | Corner | blink_step | blink_dip | wake_inrush |
 |---|---|---|---|
@@ -31,7 +39,7 @@ A new project row, blink_step, steps 0 to 5 mA 2 us after EN returns from 60 ns 
 | ss_hot | 138.7 mV | 80.3 mV | 2.06 mA |
 | ff_hot | 114.0 mV | 53.0 mV | 3.02 mA |
 
-The faster PB also arms the boost earlier on the first wake-up, and wake_inrush at ss_cold rose from 3.68 mA to 4.91 mA against its bound of 5 mA. A step while HOLD is still set, inside the start-up time, still meets the stage parked (doc/notes/ap-hold-high-vout.md).
+With the sink gated from GN, the faster PB also armed the boost earlier on the first wake-up, and wake_inrush at ss_cold rose from 3.68 mA to 4.91 mA; from NBIAS it is 3.67 mA. A step while HOLD is still set, inside the start-up time, still meets the stage parked (doc/notes/ap-hold-high-vout.md).
 
 ## The boost state of the loop bench
 

@@ -37,9 +37,10 @@ ss_cold with 5 mA was run over 20 samples with MDR at 4.2 um only, and gave 77.2
 
 With the core extracted (the CI run of commit ab13fec, then `signoff sim signoff/amaldo.toml loop --corner ff_hot --at iload=0.005 --samples 20`, 2026-12-22), one of 20 samples gave 44.56 degrees of FVF margin at ff_hot and 5 mA, in the state with the code at 0. Its N1 rested at 0.526 V against 0.446 to 0.514 V in the others, and the boost state of that sample needed 65.7 uA to hold X against 1.0 to 10.7 uA. The same 20 samples on the schematic (`--schematic`) gave 51.6 to 72.1 degrees; there too the worst sample had the highest N1 (0.531 V). The draws of the two runs differ, as the extracted netlist names its devices in another order.
 
-| Change | ff_hot, 5 mA, 20 samples, core extracted | N1 at rest over the samples | undershoot, ss_hot (load_step, extracted) | undershoot_wake, ss_hot |
-|--------|------------------------------------------|-----------------------------|-------------------------------------------|--------------------------|
-| none (MDR 5.6 um, 13 times MD) | 44.6 to 69.3 deg | 0.446 to 0.526 V | 141.5 mV (CI run of ab13fec) | 141.0 mV |
-| MDR 8.4 um, 20 times MD (kept) | 59.4 to 70.3 deg | 0.440 to 0.492 V | 144.9 mV | 144.2 mV |
+| Change | ff_hot, 5 mA, 20 samples, core extracted | N1 at rest over the samples | other figures (load_step, core extracted) |
+|--------|------------------------------------------|-----------------------------|-------------------------------------------|
+| none (MDR 5.6 um, 13 times MD; MBP 4/0.5 at 0.5 uA) | 44.6 to 69.3 deg | 0.446 to 0.526 V | undershoot 141.5 mV at ss_hot (CI run of ab13fec) |
+| MDR 8.4 um, 20 times MD (commit fa7df8a) | 59.4 to 70.3 deg | 0.440 to 0.492 V | undershoot 144.9 mV at ss_hot; with the PB change below, ripple at 5 mA 10.14 mVpp at ff_hot |
+| MDR 5.6 um again, MBP 16/0.5 at 2 uA from the re-arm repair (doc/notes/ap-blink-rearm.md), kept (commit bcb20c1) | 59.6 to 71.3 deg | | ripple at 5 mA 9.88 mVpp and undershoot 127.6 mV at ff_hot |
 
-The wider diode lowers the rest level of N1, so MB rests lower in every sample. The cost is 3.4 mV of undershoot at ss_hot, and ring_wake at ss_hot rose from 9.58 to 10.03 mVpp (listed in signoff/pending with the ring row).
+The wider diode lowers the rest level of N1, so MB rests lower in every sample, but the FVF then loses some of the boost path's gain at rest and the ripple at ff_hot and 5 mA went past its bound. The larger MBP, which the re-arm repair needed anyway, makes MP's current follow PB's with less spread, and mends the worst sample without moving N1's nominal rest. The figures of the kept design at every corner are those of the CI run named in the README.

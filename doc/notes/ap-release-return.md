@@ -49,3 +49,7 @@ At ff_hot the worst edge is now the step 0.3 us after the release (8.6 mVpp), no
 The ring rows still miss at ss_cold (13.3 mVpp on load_step) and at ss_hot (19.9 on load_step and 17.5 on wake). The remaining cause is the EA wind-down of about 100 mV on EAO during the first 70 ns of the overshoot. A hold-off capped below the EA's tail cannot undo that, and the tail-node charge alone exceeds the tail. The boost's ring after the hand-back then lifts VOUT back. A cure needs either a shorter overshoot (how soon the array leaves after a release, which is the controller's part) or a way to stop the EA's tail during a clamp event, and only then a block of the boost during the hand-back.
 
 The following rows were not run on the kept design: ap_off, ap_blink, ap_rest, loop, startup, quiescent and power_down. HD is high while the stage wakes parked, so MWH returns the capped 4 uA into EAO during every start-up. The start hold's rows and startup must therefore be run before this change is merged.
+
+## 6. Later
+
+The run of every row on commit bcb20c1 (`signoff run signoff/amaldo.toml --only spec`, 2026-12-22, core extracted) meets both ring rows: ring 9.93 mVpp at its worst (ss_cold) and ring_wake 5.73 mVpp. Between the two, the layout regrouped the boost (doc/notes/layout-boost-wiring.md), the controller walks faster, and PB's sink became 2 uA from NBIAS (doc/notes/ap-blink-rearm.md): with the sink gated from GN at 2 uA, ring at ss_hot was 13.7 mVpp (`signoff sim ... load_step --corner ss_hot`), and from NBIAS 8.6 mVpp. The margin at ss_cold is 0.07 mVpp, so the row stays close to its bound. The rows that section 5 lists as not run were all run there and are met, startup 1.27 us at ss_cold.
