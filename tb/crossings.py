@@ -142,9 +142,9 @@ def main(jobs):
         "     - Crossing",
         "     - Result",
     ]
+    texts = [verdict(returncode, rows, output) for _, _, _, returncode, rows, output in results]
     failures = 0
-    for bench, label, command, returncode, rows, output in results:
-        text = verdict(returncode, rows, output)
+    for (bench, label, *_), text in zip(results, texts):
         failures += any(word in text for word in ("missed", "failed", "not measured"))
         lines += [f"   * - {bench}", f"     - {label}", f"     - {text}"]
     lines += ["", "The commands were these, one for each line of the table.", "", "::", ""]
@@ -152,8 +152,8 @@ def main(jobs):
     with open(TABLE, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    for bench, label, command, returncode, rows, output in results:
-        if verdict(returncode, rows, output).startswith("failed to run"):
+    for (bench, label, command, returncode, rows, output), text in zip(results, texts):
+        if text.startswith("failed to run"):
             print(f"crossings: {bench} at {label} failed to run\n{output}", file=sys.stderr)
     print(f"crossings: {len(results)} runs, {failures} with a miss or a failure, table in {TABLE}")
 

@@ -286,7 +286,7 @@ set ign = "$&ign"
 set det = "$&det"
 set rpn = "$&rpn"
 set rnn = "$&rnn"
-* one correction with the same matrix, as GP's shift bends slightly
+* two corrections with the same matrix, as GP's shift bends slightly
 repeat 2
   alter @Igp[dc] = $igp
   alter @Ign[dc] = $ign
