@@ -49,12 +49,21 @@ XCref     vref  vin    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ----------------------------------------------------------------------------
 * L=0.18 rather than 0.15 because the minimum length leaks about 45 nA/um at
 * ff_hot with VOUT pulled to VSS, which alone would exceed the power-down
-* budget. W=11.2 gives 0.41 mA at ss_hot, 1.62 V, VSD 0.22 V and stays below
-* 1.5 mA at ff_hot, 1.98 V.
+* budget. Sixteen fingers of 0.72 give 0.40 mA at ss_hot, 1.62 V, VSD
+* 0.22 V, and 1.50 mA at ff_hot, 1.98 V, below the set current there.
+*
+* Each unit is sixteen fingers of the fine switch, so that a carry or a
+* borrow moves one fine step at every corner. A narrow finger carries less
+* per um than a wide one by an amount that follows process and temperature,
+* so wider coarse fingers would not track the fine unit. The fingers are one
+* kit device with mult and m at 16 rather than nf=16, whose corner shift the
+* kit scales by the total width. mult scales the shared mismatch draw to the
+* spread of sixteen fingers. Diffusion areas are those of one row of sixteen
+* fingers, drains and sources shared.
 *
 * Each gate has two drivers. While slow is high, starved devices ramp it, so
-* that a coarse step up changes the unit current over 100 to 160 ns (10 to
-* 90%) and a step down over 120 to 250 ns. The controller drops the two
+* that a coarse step up changes the unit current over 110 to 170 ns (10 to
+* 90%) and a step down over 125 to 265 ns. The controller drops the two
 * decisions after a step up and the three after a step down, so each ramp
 * ends before the next decision that it uses. From the fifth step up of a
 * walk, where the units are small, only one is dropped. The current follows
@@ -86,8 +95,8 @@ XMfp_c0   gc0   c0     ec0   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfn_c0   gc0   c0     kc0   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * enable of the fast pull-down
 XMfk_c0   kc0   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* switch
-XMsw_c0   vout  gc0    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+* switch, sixteen fingers of the fine switch
+XMsw_c0   vout  gc0    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c1   pc1   c1     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c1   gc1   pslow  pc1   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -99,7 +108,7 @@ XMfe_c1   ec1   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c1   gc1   c1     ec1   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c1   gc1   c1     kc1   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c1   kc1   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c1   vout  gc1    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c1   vout  gc1    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c2   pc2   c2     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c2   gc2   pslow  pc2   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -111,7 +120,7 @@ XMfe_c2   ec2   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c2   gc2   c2     ec2   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c2   gc2   c2     kc2   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c2   kc2   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c2   vout  gc2    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c2   vout  gc2    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c3   pc3   c3     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c3   gc3   pslow  pc3   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -123,7 +132,7 @@ XMfe_c3   ec3   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c3   gc3   c3     ec3   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c3   gc3   c3     kc3   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c3   kc3   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c3   vout  gc3    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c3   vout  gc3    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c4   pc4   c4     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c4   gc4   pslow  pc4   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -135,7 +144,7 @@ XMfe_c4   ec4   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c4   gc4   c4     ec4   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c4   gc4   c4     kc4   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c4   kc4   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c4   vout  gc4    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c4   vout  gc4    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c5   pc5   c5     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c5   gc5   pslow  pc5   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -147,7 +156,7 @@ XMfe_c5   ec5   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c5   gc5   c5     ec5   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c5   gc5   c5     kc5   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c5   kc5   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c5   vout  gc5    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c5   vout  gc5    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c6   pc6   c6     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c6   gc6   pslow  pc6   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -159,7 +168,7 @@ XMfe_c6   ec6   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c6   gc6   c6     ec6   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c6   gc6   c6     kc6   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c6   kc6   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c6   vout  gc6    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c6   vout  gc6    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c7   pc7   c7     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c7   gc7   pslow  pc7   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -171,7 +180,7 @@ XMfe_c7   ec7   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c7   gc7   c7     ec7   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c7   gc7   c7     kc7   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c7   kc7   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c7   vout  gc7    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c7   vout  gc7    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c8   pc8   c8     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c8   gc8   pslow  pc8   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -183,7 +192,7 @@ XMfe_c8   ec8   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c8   gc8   c8     ec8   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c8   gc8   c8     kc8   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c8   kc8   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c8   vout  gc8    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c8   vout  gc8    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c9   pc9   c9     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c9   gc9   pslow  pc9   vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -195,7 +204,7 @@ XMfe_c9   ec9   slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c9   gc9   c9     ec9   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c9   gc9   c9     kc9   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c9   kc9   fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c9   vout  gc9    vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c9   vout  gc9    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c10  pc10  c10    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c10  gc10  pslow  pc10  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -207,7 +216,7 @@ XMfe_c10  ec10  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c10  gc10  c10    ec10  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c10  gc10  c10    kc10  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c10  kc10  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c10  vout  gc10   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c10  vout  gc10   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c11  pc11  c11    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c11  gc11  pslow  pc11  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -219,7 +228,7 @@ XMfe_c11  ec11  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c11  gc11  c11    ec11  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c11  gc11  c11    kc11  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c11  kc11  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c11  vout  gc11   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c11  vout  gc11   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c12  pc12  c12    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c12  gc12  pslow  pc12  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -231,7 +240,7 @@ XMfe_c12  ec12  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c12  gc12  c12    ec12  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c12  gc12  c12    kc12  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c12  kc12  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c12  vout  gc12   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c12  vout  gc12   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c13  pc13  c13    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c13  gc13  pslow  pc13  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -243,7 +252,7 @@ XMfe_c13  ec13  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c13  gc13  c13    ec13  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c13  gc13  c13    kc13  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c13  kc13  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c13  vout  gc13   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c13  vout  gc13   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c14  pc14  c14    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c14  gc14  pslow  pc14  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -255,7 +264,7 @@ XMfe_c14  ec14  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c14  gc14  c14    ec14  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c14  gc14  c14    kc14  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c14  kc14  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c14  vout  gc14   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c14  vout  gc14   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 XMpi_c15  pc15  c15    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpu_c15  gc15  pslow  pc15  vin  sky130_fd_pr__pfet_01v8     w=0.6  l=2    ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -267,75 +276,73 @@ XMfe_c15  ec15  slowx  vin   vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0
 XMfp_c15  gc15  c15    ec15  vin  sky130_fd_pr__pfet_01v8     w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMfn_c15  gc15  c15    kc15  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMfk_c15  kc15  fast   vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsw_c15  vout  gc15   vin   vin  sky130_fd_pr__pfet_01v8     w=11.2 l=0.18 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
+XMsw_c15  vout  gc15   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.1044 as=0.1175 pd=1.01 ps=1.136 mult=16 m=16
 
 * ----------------------------------------------------------------------------
 * Fine units
 * ----------------------------------------------------------------------------
-* W=0.74 instead of 11.2/16 because the narrow single finger carries less
-* current per um. Sixteen fine units then equal one coarse unit at tt, within
-* about 10% at the other corners. A fine step moves VOUT by 2 to 3 mV, so
-* these drivers stay fast.
+* One finger each, the same device as a finger of a coarse unit. A fine step
+* moves VOUT by 2 to 5 mV, so these drivers stay fast.
 
 XMdn_f0   gf0   f0     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f0   gf0   f0     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f0   vout  gf0    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f0   vout  gf0    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f1   gf1   f1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f1   gf1   f1     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f1   vout  gf1    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f1   vout  gf1    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f2   gf2   f2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f2   gf2   f2     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f2   vout  gf2    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f2   vout  gf2    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f3   gf3   f3     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f3   gf3   f3     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f3   vout  gf3    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f3   vout  gf3    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f4   gf4   f4     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f4   gf4   f4     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f4   vout  gf4    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f4   vout  gf4    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f5   gf5   f5     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f5   gf5   f5     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f5   vout  gf5    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f5   vout  gf5    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f6   gf6   f6     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f6   gf6   f6     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f6   vout  gf6    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f6   vout  gf6    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f7   gf7   f7     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f7   gf7   f7     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f7   vout  gf7    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f7   vout  gf7    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f8   gf8   f8     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f8   gf8   f8     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f8   vout  gf8    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f8   vout  gf8    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f9   gf9   f9     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f9   gf9   f9     vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f9   vout  gf9    vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f9   vout  gf9    vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f10  gf10  f10    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f10  gf10  f10    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f10  vout  gf10   vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f10  vout  gf10   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f11  gf11  f11    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f11  gf11  f11    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f11  vout  gf11   vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f11  vout  gf11   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f12  gf12  f12    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f12  gf12  f12    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f12  vout  gf12   vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f12  vout  gf12   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f13  gf13  f13    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f13  gf13  f13    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f13  vout  gf13   vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f13  vout  gf13   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 XMdn_f14  gf14  f14    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp_f14  gf14  f14    vin   vin  sky130_fd_pr__pfet_01v8     w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsw_f14  vout  gf14   vin   vin  sky130_fd_pr__pfet_01v8     w=0.74 l=0.18 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMsw_f14  vout  gf14   vin   vin  sky130_fd_pr__pfet_01v8     w=0.72 l=0.18 ad=0.209 as=0.209 pd=2.02 ps=2.02
 
 * ----------------------------------------------------------------------------
 * Wires

@@ -31,6 +31,8 @@ XMnb   nbias nbias  0  0  sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.31 as=1.31 pd=9
 * Code
 * ----------------------------------------------------------------------------
 * Swept as a DC voltage, one unit per volt, and decoded into thermometer code.
+* The whole code n = 16 c + f is swept on its own source and split into
+* coarse (wc) and fine (wf) parts.
 * In the transient, with slow high, coarse unit 0 turns on at 0.1 us and off
 * at 0.5 us. With slow low it turns on at 1.1 us, a borrow to fine 15 follows
 * at 1.3 us, a carry back at 1.5 us, and it turns off at 1.6 us. Fine unit 0
@@ -42,39 +44,42 @@ Vcode  code  0  dc 0 pwl(0 0 0.1u 0 0.101u 1 0.5u 1 0.501u 0 1.1u 0 1.101u 1 1.3
 Vfine  fine  0  dc 0 pwl(0 0 1.3u 0 1.301u 15 1.5u 15 1.501u 0 1.7u 0 1.701u 1 1.85u 1 1.851u 0)
 Vslow  lslow 0  dc 0 pwl(0 0 1.0u 0 1.001u {vdd} 2.3u {vdd} 2.301u 0)
 Vcut   lcut  0  dc {vdd} pwl(0 {vdd} 2.297u {vdd} 2.298u 0)
+Vwhole whole 0  dc 0
+Bwc    wc    0  v = floor((v(whole) + 0.5) / 16)
+Bwf    wf    0  v = v(whole) - 16 * v(wc)
 Xds    lslow slow vdrv 0 bench_drive
 Xdcut  lcut cutoff vdrv 0 bench_drive
-Blc0   lc0   0  v = {vdd} * u(0.5 - v(code))
-Blc1   lc1   0  v = {vdd} * u(1.5 - v(code))
-Blc2   lc2   0  v = {vdd} * u(2.5 - v(code))
-Blc3   lc3   0  v = {vdd} * u(3.5 - v(code))
-Blc4   lc4   0  v = {vdd} * u(4.5 - v(code))
-Blc5   lc5   0  v = {vdd} * u(5.5 - v(code))
-Blc6   lc6   0  v = {vdd} * u(6.5 - v(code))
-Blc7   lc7   0  v = {vdd} * u(7.5 - v(code))
-Blc8   lc8   0  v = {vdd} * u(8.5 - v(code))
-Blc9   lc9   0  v = {vdd} * u(9.5 - v(code))
-Blc10  lc10  0  v = {vdd} * u(10.5 - v(code))
-Blc11  lc11  0  v = {vdd} * u(11.5 - v(code))
-Blc12  lc12  0  v = {vdd} * u(12.5 - v(code))
-Blc13  lc13  0  v = {vdd} * u(13.5 - v(code))
-Blc14  lc14  0  v = {vdd} * u(14.5 - v(code))
-Blc15  lc15  0  v = {vdd} * u(15.5 - v(code))
-Blf0   lf0   0  v = {vdd} * u(0.5 - v(fine))
-Blf1   lf1   0  v = {vdd} * u(1.5 - v(fine))
-Blf2   lf2   0  v = {vdd} * u(2.5 - v(fine))
-Blf3   lf3   0  v = {vdd} * u(3.5 - v(fine))
-Blf4   lf4   0  v = {vdd} * u(4.5 - v(fine))
-Blf5   lf5   0  v = {vdd} * u(5.5 - v(fine))
-Blf6   lf6   0  v = {vdd} * u(6.5 - v(fine))
-Blf7   lf7   0  v = {vdd} * u(7.5 - v(fine))
-Blf8   lf8   0  v = {vdd} * u(8.5 - v(fine))
-Blf9   lf9   0  v = {vdd} * u(9.5 - v(fine))
-Blf10  lf10  0  v = {vdd} * u(10.5 - v(fine))
-Blf11  lf11  0  v = {vdd} * u(11.5 - v(fine))
-Blf12  lf12  0  v = {vdd} * u(12.5 - v(fine))
-Blf13  lf13  0  v = {vdd} * u(13.5 - v(fine))
-Blf14  lf14  0  v = {vdd} * u(14.5 - v(fine))
+Blc0   lc0   0  v = {vdd} * u(0.5 - v(code) - v(wc))
+Blc1   lc1   0  v = {vdd} * u(1.5 - v(code) - v(wc))
+Blc2   lc2   0  v = {vdd} * u(2.5 - v(code) - v(wc))
+Blc3   lc3   0  v = {vdd} * u(3.5 - v(code) - v(wc))
+Blc4   lc4   0  v = {vdd} * u(4.5 - v(code) - v(wc))
+Blc5   lc5   0  v = {vdd} * u(5.5 - v(code) - v(wc))
+Blc6   lc6   0  v = {vdd} * u(6.5 - v(code) - v(wc))
+Blc7   lc7   0  v = {vdd} * u(7.5 - v(code) - v(wc))
+Blc8   lc8   0  v = {vdd} * u(8.5 - v(code) - v(wc))
+Blc9   lc9   0  v = {vdd} * u(9.5 - v(code) - v(wc))
+Blc10  lc10  0  v = {vdd} * u(10.5 - v(code) - v(wc))
+Blc11  lc11  0  v = {vdd} * u(11.5 - v(code) - v(wc))
+Blc12  lc12  0  v = {vdd} * u(12.5 - v(code) - v(wc))
+Blc13  lc13  0  v = {vdd} * u(13.5 - v(code) - v(wc))
+Blc14  lc14  0  v = {vdd} * u(14.5 - v(code) - v(wc))
+Blc15  lc15  0  v = {vdd} * u(15.5 - v(code) - v(wc))
+Blf0   lf0   0  v = {vdd} * u(0.5 - v(fine) - v(wf))
+Blf1   lf1   0  v = {vdd} * u(1.5 - v(fine) - v(wf))
+Blf2   lf2   0  v = {vdd} * u(2.5 - v(fine) - v(wf))
+Blf3   lf3   0  v = {vdd} * u(3.5 - v(fine) - v(wf))
+Blf4   lf4   0  v = {vdd} * u(4.5 - v(fine) - v(wf))
+Blf5   lf5   0  v = {vdd} * u(5.5 - v(fine) - v(wf))
+Blf6   lf6   0  v = {vdd} * u(6.5 - v(fine) - v(wf))
+Blf7   lf7   0  v = {vdd} * u(7.5 - v(fine) - v(wf))
+Blf8   lf8   0  v = {vdd} * u(8.5 - v(fine) - v(wf))
+Blf9   lf9   0  v = {vdd} * u(9.5 - v(fine) - v(wf))
+Blf10  lf10  0  v = {vdd} * u(10.5 - v(fine) - v(wf))
+Blf11  lf11  0  v = {vdd} * u(11.5 - v(fine) - v(wf))
+Blf12  lf12  0  v = {vdd} * u(12.5 - v(fine) - v(wf))
+Blf13  lf13  0  v = {vdd} * u(13.5 - v(fine) - v(wf))
+Blf14  lf14  0  v = {vdd} * u(14.5 - v(fine) - v(wf))
 
 Xdc0   lc0   c0   vdrv  0  bench_drive
 Xdc1   lc1   c1   vdrv  0  bench_drive
@@ -136,6 +141,10 @@ let fine_ua = 1e6 * fine_step
 let fine_ratio = 16 * fine_step / $coarse_mean
 echo "fine_ua = $&fine_ua"
 echo "fine_ratio = $&fine_ratio"
+
+* every code, so that each carry and borrow is a step of its own
+dc vwhole 0 255 1
+wrdata array_codes.txt i(vhold)
 
 * Edges, 10 to 90% of the unit current, and the time from the code edge
 * until the current is within 10% of its final value

@@ -45,6 +45,7 @@ params  = { vref = 1.4 }
 # label, corner, --at setting
 CROSSINGS = [
     ("ss, -40 C, 1.62 V",                      "ss_cold",    None),
+    ("ss, -40 C, 1.98 V",                      "ss_cold",    "vdd=1.98"),
     ("ff, 85 C, 1.62 V",                       "ff_hot",     "vdd=1.62"),
     ("ff, -40 C, 1.98 V",                      "ff_hot",     "temp=-40"),
     ("ss, 85 C, 1.98 V",                       "ss_hot",     "vdd=1.98"),
@@ -54,6 +55,7 @@ CROSSINGS = [
 
 BLOCK_BENCHES = ["bias", "ea", "ap", "comparator", "array", "cutoff", "loop", "replica_loop"]
 WHOLE_CIRCUIT = [("load_step", "ff, 85 C, 1.62 V")]
+WHOLE_CIRCUIT += [("dither", label) for label, _, _ in CROSSINGS if "1.98 V" in label]
 
 # figures shown for benches that carry no row
 SHOWN = {"ap": ["ap_undershoot_mv", "x_fall_ns", "clamp_hold_mv", "iq_ua"]}
@@ -131,9 +133,10 @@ def main(jobs):
         "block's shortest bench was run once with ``signoff sim`` at the corners",
         "below, outside CI, with no mismatch. ldo_core is extracted from its",
         "layout (``make layout``) in the benches that instantiate it (loop,",
-        "replica_loop, load_step); the ap and ea benches run ldo_ap and ldo_ea",
-        "from their schematics, and the other blocks are schematics too. Rows",
-        "are the project's and the specification's rows that the bench carries.",
+        "replica_loop, load_step, dither); the ap and ea benches run ldo_ap and",
+        "ldo_ea from their schematics, and the other blocks are schematics too.",
+        "Rows are the project's and the specification's rows that the bench",
+        "carries.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -411,6 +411,12 @@ def main(arguments):
         print(f"step_max_ratio = {high:.4f}")
         print(f"coarse_step_ua = {step * 1e6:.3f}")
 
+    elif command == "code_steps" and len(rest) == 1:
+        low, high, step = step_ratios(read_table(_in_run(rest[0]), 2))
+        print(f"code_step_min_ratio = {low:.4f}")
+        print(f"code_step_max_ratio = {high:.4f}")
+        print(f"code_step_ua = {step * 1e6:.3f}")
+
     elif command == "load_step" and len(rest) == 3:
         figures = load_step(read_table(_in_run(rest[0]), 3), _times(rest[1]), _times(rest[2]), _vref())
         for name, value in figures.items():

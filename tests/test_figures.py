@@ -362,6 +362,32 @@ class Tables(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("step_min_ratio = 1.0000", result.stdout)
 
+    def test_cli_code_steps_carry(self):
+        # fine units of 1.0, coarse units of 17.4: each carry adds 2.4
+        rows = [[code, 17.4e-6 * (code // 16) + 1e-6 * (code % 16)] for code in range(64)]
+        result = self.run_cli("code_steps", write(rows))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        mean = (3 * 17.4 + 15) / 63
+        self.assertIn(f"code_step_min_ratio = {1 / mean:.4f}", result.stdout)
+        self.assertIn(f"code_step_max_ratio = {2.4 / mean:.4f}", result.stdout)
+
+    def test_cli_code_steps_borrow_order(self):
+        # coarse units of 14.8: each carry falls by 0.2, rows given backwards
+        rows = [[code, 14.8e-6 * (code // 16) + 1e-6 * (code % 16)] for code in range(63, -1, -1)]
+        result = self.run_cli("code_steps", write(rows))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        mean = (3 * 14.8 + 15) / 63
+        self.assertIn(f"code_step_min_ratio = {-0.2 / mean:.4f}", result.stdout)
+        self.assertIn(f"code_step_max_ratio = {1 / mean:.4f}", result.stdout)
+
+    def test_cli_code_steps_garbled_fails(self):
+        path = write([[0, 0.0], [1, 1e-6]])
+        with open(path, "a") as handle:
+            handle.write("2 1e-6 3e-6\n")
+        result = self.run_cli("code_steps", path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("=", result.stdout)
+
     def test_unknown_command_fails(self):
         self.assertNotEqual(self.run_cli("nothing", "x").returncode, 0)
 
