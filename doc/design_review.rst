@@ -228,7 +228,7 @@ the covering run says otherwise.
 The repaired AP stage, controller and array were handed, with the
 specification and the architecture, to a reviewer who tried to break them
 on the schematic before the core was drawn. A later run of the whole
-circuit with the core extracted added cases L1 to L5. The table below gives each
+circuit with the core extracted added cases L1 to L6. The table below gives each
 case, the fix and the run that covers it.
 
 .. list-table::
@@ -345,3 +345,11 @@ case, the fix and the run that covers it.
      - The currents come from the gates' 2 by 2 resistance matrix with
        two corrections, and the shifts are printed and checked.
      - loop bench, row boost_margin
+   * - L6
+     - At ss, -40 C, 1.98 V a carry moved 2.4 fine steps, so a 5 mA dither
+       across a coarse boundary gave 14.9 mVpp of ripple.
+     - high
+     - Coarse units of sixteen fine fingers
+       (doc/notes/array-carry-step.md).
+     - array rows code_step_low and code_step_high, dither rows
+       ripple_dither and ripple_sweep

@@ -362,23 +362,24 @@ class Tables(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("step_min_ratio = 1.0000", result.stdout)
 
-    def test_cli_code_steps_carry(self):
-        # fine units of 1.0, coarse units of 17.4: each carry adds 2.4
-        rows = [[code, 17.4e-6 * (code // 16) + 1e-6 * (code % 16)] for code in range(64)]
+    def code_steps(self, coarse, codes):
+        """Printed ratios of a 64-code array of 1 uA fine units and `coarse` uA coarse units."""
+        rows = [[code, 1e-6 * (coarse * (code // 16) + code % 16)] for code in codes]
         result = self.run_cli("code_steps", write(rows))
         self.assertEqual(result.returncode, 0, result.stderr)
-        mean = (3 * 17.4 + 15) / 63
-        self.assertIn(f"code_step_min_ratio = {1 / mean:.4f}", result.stdout)
-        self.assertIn(f"code_step_max_ratio = {2.4 / mean:.4f}", result.stdout)
+        return result.stdout, (3 * coarse + 15) / 63
+
+    def test_cli_code_steps_carry(self):
+        # each carry adds 2.4 fine steps
+        printed, mean = self.code_steps(17.4, range(64))
+        self.assertIn(f"code_step_min_ratio = {1 / mean:.4f}", printed)
+        self.assertIn(f"code_step_max_ratio = {2.4 / mean:.4f}", printed)
 
     def test_cli_code_steps_borrow_order(self):
-        # coarse units of 14.8: each carry falls by 0.2, rows given backwards
-        rows = [[code, 14.8e-6 * (code // 16) + 1e-6 * (code % 16)] for code in range(63, -1, -1)]
-        result = self.run_cli("code_steps", write(rows))
-        self.assertEqual(result.returncode, 0, result.stderr)
-        mean = (3 * 14.8 + 15) / 63
-        self.assertIn(f"code_step_min_ratio = {-0.2 / mean:.4f}", result.stdout)
-        self.assertIn(f"code_step_max_ratio = {1 / mean:.4f}", result.stdout)
+        # each carry falls by 0.2, rows given backwards
+        printed, mean = self.code_steps(14.8, range(63, -1, -1))
+        self.assertIn(f"code_step_min_ratio = {-0.2 / mean:.4f}", printed)
+        self.assertIn(f"code_step_max_ratio = {1 / mean:.4f}", printed)
 
     def test_cli_code_steps_garbled_fails(self):
         path = write([[0, 0.0], [1, 1e-6]])

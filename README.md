@@ -30,7 +30,7 @@ The blocks are hand-written ngspice subcircuits in spice/, one a file. The contr
 | ldo_replica | spice/ldo_replica.spice | MPR, one of MPA's 170 fingers, with its own FVF and load RR |
 | ldo_ea | spice/ldo_ea.spice | NMOS-input five-transistor OTA with a pfet_01v8_lvt mirror, used twice |
 | ldo_comparator | spice/ldo_comparator.spice | PMOS-input preamp, StrongARM latch, SR latch |
-| ldo_array | spice/ldo_array.spice | 16 coarse and 15 fine switches, with ramped drivers for coarse moves |
+| ldo_array | spice/ldo_array.spice | 16 coarse and 15 fine switches, each coarse unit sixteen fingers of the fine unit, with ramped drivers for coarse moves |
 | ldo_cutoff | spice/ldo_cutoff.spice | flag for MPA below about 6% of its set current, which clears the code |
 | ldo_bias | spice/ldo_bias.spice | reference current from VREF through a poly resistor, bias lines |
 | ldo_core | spice/ldo_core.spice | ldo_ap, ldo_replica, both EAs and their compensation |
@@ -53,7 +53,7 @@ Every pin has a defined level in power-down.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/amaldo.toml --only spec` on commit bcb20c1, 2026-12-22 (build/signoff/amaldo/spec/table.md of that run). The two mismatch rows of the loop margins gave no value in 8 of their 80 runs there, because the post read the clamp state's sweep with too narrow a start phase; their figures are those of the same run folders read again by the post of the next commit, which `.ci/run` uses. Every row runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C) unless it says otherwise.
+The figures below come from `signoff run signoff/amaldo.toml --only spec` on commit b3c1447, 2026-12-23 (spec/table.md of that run). Every row runs at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C) unless it says otherwise.
 
 "Extracted" means that the bench runs ldo_core (the AP stage, the replica, both EAs and their compensation) as extracted from its layout with `signoff`'s parasitic extraction, and the other blocks (bias, comparator, array, cut-off) from their schematics. "Schematic" means that no drawn block is in the bench. The whole-circuit benches run the controller's RTL through d_cosim, except quiescent and power_down, which run its sky130_fd_sc_hd netlist on transistors. signoff's own status column says "on the schematic" for every row of this configuration.
 
@@ -63,17 +63,19 @@ The figures below come from `signoff run signoff/amaldo.toml --only spec` on com
 | Undershoot 2 us and 0.3 us after a release (project row) | at most 150 mV | 136.9 mV | ss_hot | met, extracted |
 | Undershoot 2 us after EN rises (project row) | at most 150 mV | 137.9 mV | ss_hot | met, extracted |
 | Undershoot 2 us after EN returns from 60 or 300 ns low (project row) | at most 150 mV | 134.6 mV | ss_hot | met, extracted |
-| Ring after each load edge (project row) | at most 10 mVpp | 9.93 mVpp | ss_cold | met, extracted |
-| Ring after the wake-up step (project row) | at most 10 mVpp | 5.73 mVpp | ss_cold | met, extracted |
-| Settling from 1 us after each load edge (project row) | at most 25 mV | 21.5 mV | ff_hot | met, extracted |
+| Ring after each load edge (project row) | at most 10 mVpp | 9.48 mVpp | ss_cold | met, extracted |
+| Ring after the wake-up step (project row) | at most 10 mVpp | 5.88 mVpp | ss_cold | met, extracted |
+| Settling from 1 us after each load edge (project row) | at most 25 mV | 23.2 mV | ff_hot | met, extracted |
 | Ripple at 0 mA | at most 10 mVpp | 0.04 mVpp | ss_hot | met, extracted |
-| Ripple at 5 mA | at most 10 mVpp | 9.88 mVpp | ff_hot | met, extracted |
-| \|VOUT-VREF\| at 5 mA, whole circuit | at most 25 mV | 2.41 mV | ss_hot | met, extracted |
-| \|VOUT-VREF\| from 1 to 5 mA, mean + 3 sigma, 20 samples | at most 25 mV | 4.61 mV | ss_cold | met, extracted |
+| Ripple at 5 mA | at most 10 mVpp | 9.54 mVpp | ff_hot | met, extracted |
+| Ripple at 5 mA held 10 us, CLK and EN from inverters (project row) | at most 10 mVpp | 6.08 mVpp | ss_cold at 1.98 V only | met, extracted |
+| Ripple while the load falls from 5 to 3.5 mA over 10 us (project row) | at most 10 mVpp | 7.49 mVpp | ss_cold at 1.98 V only | met, extracted |
+| \|VOUT-VREF\| at 5 mA, whole circuit | at most 25 mV | 2.43 mV | ss_hot | met, extracted |
+| \|VOUT-VREF\| from 1 to 5 mA, mean + 3 sigma, 20 samples | at most 25 mV | 25.9 mV | ss_cold | missed, extracted; in signoff/pending |
 | EN to 2% of final at 1 mA | at most 2 us | 1.27 us | ss_cold | met, extracted |
 | Coarse step over the mean, 1.62 and 1.98 V | 0.5 to 1.5 | 0.997 to 1.003 | ff_hot | met, schematic |
 | Quiescent current, clock running, tt | at most 120 uA | 111.9 uA | tt | met, extracted |
-| Power-down current | at most 5 uA | 1.23 uA | ff_hot | met, extracted |
+| Power-down current | at most 5 uA | 1.58 uA | ff_hot | met, extracted |
 | AP loop phase margin, 0 and 5 mA | at least 45 deg | 63.7 deg | tt, 0 mA | met, extracted |
 | FVF loop phase margin, 0 and 5 mA | at least 45 deg | 60.7 deg | ss_cold, 0 mA | met, extracted |
 | AP and FVF margins, 20 mismatch samples at ss_cold and ff_hot (project rows) | at least 45 deg | 63.6 and 55.0 deg | ss_cold, 0 mA | met, extracted |
@@ -81,10 +83,10 @@ The figures below come from `signoff run signoff/amaldo.toml --only spec` on com
 | Replica loop phase margin | at least 45 deg | 50.0 deg | ff_hot | met, extracted |
 | Clamp current at rest, every one of 20 samples at tt and ff_hot (project row) | at most 5 uA | 1.43 uA | ff_hot | met, extracted |
 | Analog supply current at rest, every one of 20 samples (project row) | at most 320 uA | 268.2 uA | ff_hot | met, extracted |
-| Supply rejection at 1 MHz, 5 mA (stretch) | at most -14 dB | -5.7 dB | ss_hot | missed, extracted |
+| Supply rejection at 1 MHz, 5 mA (stretch) | at most -14 dB | -5.4 dB | ss_hot | missed, extracted |
 | Model against transistors, controller bench, controller flow | | | | not built yet |
 
-The quiescent row is judged at tt. The same bench gives 271.2 uA at ff_hot, 102.3 uA at ss_cold and 98.4 uA at ss_hot (`signoff sim signoff/amaldo.toml quiescent --corner ff_hot,ss_cold,ss_hot` on commit bcb20c1); the datasheet must state the ff_hot figure, which was 219 uA before the repairs of issue 6.
+The accuracy row misses through one of its 20 samples, in which the AP stage falls into a sustained oscillation at 1 mA (doc/notes/ap-light-load-limit-cycle.md); the other 19 are within 3.5 mV. The quiescent row is judged at tt. The same bench gives 270.6 uA at ff_hot, 102.2 uA at ss_cold and 98.4 uA at ss_hot (`signoff sim signoff/amaldo.toml quiescent --corner ff_hot,ss_cold,ss_hot` on commit b3c1447); the datasheet must state the ff_hot figure.
 
 The project's rows on the blocks' budgets, judged in the same run:
 
@@ -97,12 +99,13 @@ The project's rows on the blocks' budgets, judged in the same run:
 | Comparator offset, sigma of 20 samples | at most 5 mV | 3.07 mV | tt | met, schematic |
 | Bias lines settled after enable | at most 300 ns | 201 ns | ss_hot | met, schematic |
 | Cut-off threshold over the set current, every one of 20 samples | 0.03 to 0.12 | 0.043 to 0.089 | tt | met, schematic |
-| Coarse step up settled before the decision | at most 240 ns | 218 ns | ss_hot, 1.98 V | met, schematic |
-| Supply current 2 to 3 us after EN falls | at most 5 uA | 0.31 uA | ff_hot | met, extracted |
+| Coarse step up settled before the decision | at most 240 ns | 221 ns | ss_hot, 1.98 V | met, schematic |
+| Every step of the whole code over the mean, carries included, 1.62 and 1.98 V | 0.5 to 1.5 | 0.996 to 1.003 | ff_hot, 1.62 V | met, schematic |
+| Supply current 2 to 3 us after EN falls | at most 5 uA | 0.66 uA | ff_hot | met, extracted |
 | Peak supply current after EN returns from a short low | at most 5 mA | 1.43 mA | ff_hot | met, extracted |
 | Peak supply current on the first wake-up | at most 5 mA | 3.67 mA | ss_cold | met, extracted |
 
-`make crossings` runs each block's shortest bench at six crossed corners outside CI; doc/crossings.rst holds its table of 2026-12-22, misses included: the load step at ff, 85 C, 1.62 V (172 mV of undershoot after a release), coarse_on_part at ss, 85 C, 1.98 V and the boost margin. They stand in signoff/pending (doc/notes/crossings-misses.md). The area of the drawn core is 37,478 um^2 (signoff/core.toml). doc/design_review.rst lists each fault found in review with its fix and covering run.
+`make crossings` runs each block's shortest bench, and the dither bench at the crossings at 1.98 V, at seven crossed corners outside CI; doc/crossings.rst holds its table of 2026-12-23 on commit b3c1447, misses included: the load step at ff, 85 C, 1.62 V (173 mV of undershoot after a release), coarse_on_part at ss, 85 C, 1.98 V and the boost margin. They stand in signoff/pending (doc/notes/crossings-misses.md). The area of the drawn core is 37,478 um^2 (signoff/core.toml). doc/design_review.rst lists each fault found in review with its fix and covering run.
 
 ## 4. Building and sign-off
 

@@ -34,7 +34,7 @@ The array bench gives the figures below at 1.62 and 1.98 V.
 | ss_hot | 134 to 161 ns | 178 to 218 ns | 210 to 248 ns | 246 to 297 ns | 62 to 72 ns | 0.20 to 0.23 step·ns |
 | ff_hot | 99 to 118 ns | 129 to 157 ns | 167 to 197 ns | 203 to 245 ns | 56 to 65 ns | 0.21 to 0.24 step·ns |
 
-Done is the time from the code edge until the unit current is within 10% of its final value. Every step up is done within 218 ns, before the decision that the controller uses next, 250 ns after the code edge, and every step down within 297 ns, before the one 350 ns after it. The coarse step ratios, the fine unit and the power-down leakage (0.11 uA at ff_hot and 1.98 V) are unchanged.
+Done is the time from the code edge until the unit current is within 10% of its final value. Every step up is done within 218 ns, before the decision that the controller uses next, 250 ns after the code edge, and every step down within 297 ns, before the one 350 ns after it. The coarse step ratios, the fine unit and the power-down leakage (0.11 uA at ff_hot and 1.98 V) are unchanged. These figures are those of the four-finger coarse unit. With the coarse unit of sixteen fine fingers (doc/notes/array-carry-step.md) every step up is done within 222 ns and every step down within 318 ns (array bench at the same corners and supplies).
 
 ## 5. Clear
 

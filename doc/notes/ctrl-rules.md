@@ -52,7 +52,7 @@ At each falling edge of CLK while READY is high, with up = cmp and same = (up ==
 11. slow_held is high from the rising edge of CLK, once cmp has settled, through the following falling edge and the low phase after it, exactly when that falling edge applies rule 3, 4, 5 or 6. slow is slow_held or kill. Carries and borrows of rule 7 therefore switch at full speed, and a ramp keeps its slow drivers through the blanked cycles that follow it.
 12. Kill. cutoff high sets kill at once, and while kill is set every coarse and fine output is low and slow is high, whatever the registers hold. kill is sampled with the comparator on the rising edge of CLK into cutoff_seen, the next falling edge applies rule 3, and kill clears at that edge unless cutoff is still high. From then on the outputs and the registers agree. Without the hold, the flag would fall as soon as MPA conducted again and the switches would come back before the clear.
 
-A constant load settles to a dither of one fine step with no coarse move. The two codes may straddle the coarse and fine boundary, (c, 15) and (c + 1, 0), and then every edge carries or borrows.
+A constant load settles to a dither of one fine step with no coarse move. The two codes may straddle the coarse and fine boundary, (c, 15) and (c + 1, 0), and then every edge carries or borrows. A coarse unit is sixteen fingers of the fine unit, so such a carry moves one fine step (rows code_step_low and code_step_high).
 
 The table below gives the time from a coarse change to the next decision that is used, against the ramp that the array bench measures at 1.62 and 1.98 V over the four corners.
 
@@ -63,9 +63,9 @@ The table below gives the time from a coarse change to the next decision that is
 | coarse step down (rule 5 or 6) | 3 | 350 ns after the code edge | 140 to 297 ns |
 | clear of a non-empty code (rule 3) | 1 | 150 ns after the code edge | the switches were already off (section 4) |
 
-A step up must be complete when the next decision is taken, unless the units are known to be small. At ff_hot and 1.98 V a coarse unit carries about 83% of the set current, and a decision that saw only part of the last unit could walk one unit further, which leaves MPA near its cut-off threshold. A step down that is not quite complete only makes the next decision lean down, which the fine register corrects, so the down ramps may run closer to their window.
+A step up must be complete when the next decision is taken, unless the units are known to be small. At ff_hot and 1.98 V a coarse unit carries about 86% of the set current, and a decision that saw only part of the last unit could walk one unit further, which leaves MPA near its cut-off threshold. A step down that is not quite complete only makes the next decision lean down, which the fine register corrects, so the down ramps may run closer to their window.
 
-Four rule 5 moves that still left MPA above its set current bound the size of a unit. MPA takes at most the full load and its bleed, about 5.3 mA, and the set current is taken here as at least 1.35 mA (1.5 mA at tt, less 10% for RR). A decision that sees a share p of the last step can then add a second unit too many only if 4 + p units fit within 3.95 mA, so the unit is below 0.86 mA. The extra unit leaves MPA above the highest cut-off threshold of section 4 (9.5% of the set current) as long as p is at least 0.58. Units of that size occur near 1.8 V, where p is 0.68 at ss_hot and 0.79 at ss_cold (array bench at 1.8 V), and MPA then keeps at least 0.23 mA. At 1.98 V the units (1.2 to 1.44 mA) are too large for a second extra unit, and at 1.62 V, where the walks are long, they are 0.39 to 0.51 mA, so even two units too many leave MPA at 0.33 mA or more.
+Four rule 5 moves that still left MPA above its set current bound the size of a unit. MPA takes at most the full load and its bleed, about 5.3 mA, and the set current is taken here as at least 1.35 mA (1.5 mA at tt, less 10% for RR). A decision that sees a share p of the last step can then add a second unit too many only if 4 + p units fit within 3.95 mA, so the unit is below 0.86 mA. The extra unit leaves MPA above the highest cut-off threshold of section 4 (9.5% of the set current) as long as p is at least 0.58. Units of that size occur near 1.8 V, where p is 0.67 at ss_hot and 0.78 at ss_cold (array bench at 1.8 V), and MPA then keeps at least 0.23 mA. At 1.98 V the units (1.08 to 1.50 mA) are too large for a second extra unit, and at 1.62 V, where the walks are long, they are 0.36 to 0.53 mA, so even two units too many leave MPA at 0.29 mA or more.
 
 ## 3. Start-up and power-up
 
