@@ -125,7 +125,7 @@ Other targets, outside CI:
 | `make blocks` | runs the AP stage's block benches ap and ap_release at every corner |
 | `make crossings` | runs each block's shortest bench at the crossed corners and writes doc/crossings.rst |
 
-`.ci/run` ends with its wall time and its CPU time in all. Both vary with the machine: the same run of 2026-12-21 took 982 s of CPU time on one machine and 3,509 s on another. On commit adae1c8 (2026-12-22), from a fresh clone with nothing else running, it took 1,549 s of wall time and 11,084 s of CPU time on 8 cores, ended SIGNOFF OPEN for amaldo (only pending rows failed) and SIGNOFF PASS for core, and gave the same figures as section 3.
+`.ci/run` ends with its wall time and its CPU time in all. Both vary with the machine: the same run of 2026-12-21 took 982 s of CPU time on one machine and 3,509 s on another. On commit da77211 (2026-12-23), from a fresh clone with nothing else running, it took 2,547 s of wall time and 18,463 s of CPU time on 8 cores, ended SIGNOFF OPEN for amaldo (only pending rows failed) and SIGNOFF PASS for core, and gave the same figures as section 3. With eight runs at once each run is slower: load_step at tt took 296 s there against 177 s with three at once.
 
 ## 5. Files
 

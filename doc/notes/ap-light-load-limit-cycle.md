@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-In the accuracy row's mismatch run at ss_cold (`signoff run signoff/amaldo.toml --only spec` on commit b3c1447), sample 20 gave an error of 35.1 mV, where the other 19 gave 0.5 to 3.5 mV, so the row read 25.9 mV (mean plus three sigma) against 25 mV. VOUT in that sample oscillates at about 50 MHz with 82 mVpp from 0.14 us until the load rises to 5 mA at 2 us. X swings between 0.08 and 0.95 V, and N1, NS and GP swing with it, so the droop boost and the overshoot clamp fire in every cycle. The code stays at 0.
+In the accuracy row's mismatch run at ss_cold (`signoff run signoff/amaldo.toml --only spec` on commit b3c1447), sample 20 gave an error of 35.1 mV, where the other 19 gave 0.5 to 3.5 mV, so the row read 25.9 mV (mean plus three sigma) against 25 mV. VOUT in that sample oscillates at about 50 MHz with 136 mVpp from 0.14 us until the load rises to 5 mA at 2 us. X swings between 0.16 and 0.95 V, and N1, NS and GP swing with it, so the droop boost and the overshoot clamp fire in every cycle. The code stays at 0.
 
 ## 2. Reach
 
