@@ -6,14 +6,10 @@
 * ----------------------------------------------------------------------------
 * Controller outputs
 * ----------------------------------------------------------------------------
-* Each input comes from an inverter with the devices of the kit's
-* sky130_fd_sc_hd__inv_1 on its own supply, so the array sees the real
-* output levels and Vin carries the array's current alone. The logic source
-* ahead of the inverter is inverted.
-.subckt bench_drive in out vdrv vss
-XMn  out  in  vss   vss   sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMp  out  in  vdrv  vdrv  sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-.ends bench_drive
+.include $ROOT/tb/drive.spice
+
+* Each input comes from a bench driver on its own supply, so the array sees
+* the real output levels and Vin carries the array's current alone.
 
 * ----------------------------------------------------------------------------
 * Supplies and output
@@ -142,8 +138,9 @@ let fine_ratio = 16 * fine_step / $coarse_mean
 echo "fine_ua = $&fine_ua"
 echo "fine_ratio = $&fine_ratio"
 
-* every code, so that each carry and borrow is a step of its own
-dc vwhole 0 255 1
+* every code, 16 c + f up to (16, 15), so that each carry and borrow is a
+* step of its own
+dc vwhole 0 271 1
 wrdata array_codes.txt i(vhold)
 
 * Edges, 10 to 90% of the unit current, and the time from the code edge

@@ -7,28 +7,24 @@
 .include $ROOT/spice/amaldo.spice
 .include $ROOT/build/ctrl/amaldo_ctrl_cosim.spice
 .include $ROOT/tb/load.spice
+.include $ROOT/tb/drive.spice
 
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------
 
-* CLK and EN come from inverters with the devices of the kit's
-* sky130_fd_sc_hd__inv_1, fed from inverted sources. The code on which the
-* dither settles depends on the clock's edges, so they are those of a logic
-* driver rather than of a 50 ohm source.
-.subckt bench_inv in out vdrv vss
-XMn  out  in  vss   vss   sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMp  out  in  vdrv  vdrv  sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-.ends bench_inv
+* CLK and EN come from bench drivers. The code on which the dither settles
+* depends on the clock's edges, so they are those of a logic output rather
+* than of a 50 ohm source.
 
 Vin     vin   0     {vdd}
 Vdrv    vdrv  0     {vdd}
 Vref    vrefs 0     {vref}
 Rref    vrefs vref  10k
 Vclk    clks  0     PULSE({vdd} 0 0 1n 1n 49n 100n)
-Xclk    clks  clk   vdrv  0  bench_inv
+Xclk    clks  clk   vdrv  0  bench_drive
 Ven     ens   0     PWL(0 {vdd} 100n {vdd} 101n 0)
-Xen     ens   en    vdrv  0  bench_inv
+Xen     ens   en    vdrv  0  bench_drive
 
 * Load of 5.00 mA at 1.4 V, 10 ns edge, 2 us after EN, held for 10 us and
 * then ramped down to 3.5 mA over 10 us, more than the largest coarse unit

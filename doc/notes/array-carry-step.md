@@ -10,7 +10,7 @@ No row saw it. The sign-off slow corners run at 1.62 V, where the units are a th
 
 A carry replaces fifteen fine units with one coarse unit, so it moves the current by one fine step only if sixteen fine units equal a coarse unit. A ratio error e becomes 16e of a fine step. The fine unit was one finger of 0.74 um and the coarse unit four fingers of 2.8 um, and sixteen fine units carried 0.920 of a coarse unit at ss_cold and 1.98 V and 1.073 at ff_hot (array bench). The kit's pfet_01v8 scales its corner shift of the threshold by the width of the instance, so narrow and wide fingers part with process and temperature, and no fixed width of the fine unit can match at every corner.
 
-The array bench now sweeps all 256 codes. On the old array it gave every step of the code between -0.053 (ff_hot, 1.62 V, where a carry took current away) and 2.233 (ss_cold, 1.98 V) of the mean step.
+The array bench now sweeps every code from (0, 0) to (16, 15). A first version of the sweep stopped at (15, 15) and missed the last carry; on the old array it gave every step of the code between -0.053 (ff_hot, 1.62 V, where a carry took current away) and 2.233 (ss_cold, 1.98 V) of the mean step.
 
 ## 3. Attempts
 
@@ -22,7 +22,7 @@ Each attempt was run on the array bench at the four corners at 1.62 and 1.98 V (
 | 2 | nf=16 of 0.74, one finger of 0.74 | code steps 0.861 to 1.250, coarse unit 1.53 mA at ff_hot and 1.98 V, coarse_on_part 0.584 at ss, 85 C, 1.98 V, a listed crossing miss at 0.591 |
 | 3 | sixteen single-finger instances of 0.70, one finger of 0.70 | fine_ratio 1.0016 to 1.0031, code steps 0.996 to 1.003. load_step at tt took 257 s of CPU time against 175 s |
 | 4 | one instance of 0.70 with mult and m at 16, one finger of 0.70 | the same array figures as attempt 3, load_step at tt in 177 s. dither at ss_cold and 1.98 V: 5.89 mVpp at 5 mA (codes 56 and 57) and 6.77 mVpp on the ramp, which crossed code 48. The run of every row (`signoff run signoff/amaldo.toml --only spec`) missed ring at ss_cold with 13.52 mVpp, against 9.92 mVpp before |
-| 5 | as 4 at 0.72 (kept) | ring at ss_cold 9.48 mVpp; code steps 0.996 to 1.003; coarse unit 0.40 mA at ss_hot and 1.62 V, 1.50 mA at ff_hot and 1.98 V |
+| 5 | as 4 at 0.72 (kept) | ring at ss_cold 9.48 mVpp; code steps 0.996 to 1.003 up to (15, 15), 0.996 to 1.004 with the last carry; coarse unit 0.40 mA at ss_hot and 1.62 V, 1.50 mA at ff_hot and 1.98 V |
 
 The ring figure at ss_cold comes from the release that ends the 1 us burst at 11 us: the clamp hands VOUT back while X swings with a period of 30 to 40 ns (doc/notes/ap-hand-back-ring.md), and the 100 ns window before the next step sees its last cycles. It moves with small changes of the array current at the release, as load_step runs at ss_cold with the bench current set for 4.95, 5.00 and 5.05 mA show (ring in mVpp).
 
