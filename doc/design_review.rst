@@ -228,7 +228,7 @@ the covering run says otherwise.
 The repaired AP stage, controller and array were handed, with the
 specification and the architecture, to a reviewer who tried to break them
 on the schematic before the core was drawn. A later run of the whole
-circuit with the core extracted added cases L1 to L6. The table below gives each
+circuit with the core extracted added cases L1 to L7. The table below gives each
 case, the fix and the run that covers it.
 
 .. list-table::
@@ -353,3 +353,10 @@ case, the fix and the run that covers it.
        (doc/notes/array-carry-step.md).
      - array rows code_step_low and code_step_high, dither rows
        ripple_dither and ripple_sweep
+   * - L7
+     - At ss_cold some mismatch samples stayed in a 57 MHz cycle after a
+       5 to 1 mA release, X overrunning MPA's cut-off and the boost firing.
+     - high
+     - Damping resistor of X at 10 kOhm
+       (doc/notes/ap-light-load-limit-cycle.md).
+     - release row accuracy_release, accuracy row

@@ -1,22 +1,45 @@
-# ap-light-load-limit-cycle: a sustained oscillation at 1 mA in one mismatch sample
+# ap-light-load-limit-cycle: relaxation cycle of the AP stage at 1 mA after a release
 
 ## 1. Failure
 
-In the accuracy row's mismatch run at ss_cold (`signoff run signoff/amaldo.toml --only spec` on commit b3c1447), sample 20 gave an error of 35.1 mV, where the other 19 gave 0.5 to 3.5 mV, so the row read 25.9 mV (mean plus three sigma) against 25 mV. VOUT in that sample oscillates at about 50 MHz with 136 mVpp from 0.14 us until the load rises to 5 mA at 2 us. X swings between 0.16 and 0.95 V, and N1, NS and GP swing with it, so the droop boost and the overshoot clamp fire in every cycle. The code stays at 0.
+At ss_cold some mismatch samples of the whole macro fell into a sustained oscillation of about 57 MHz and 110 mVpp at 1 mA, with the code at 0. The accuracy row's run on commit b3c1447 gave 25.9 mV (mean plus three sigma) through one such sample, which started oscillating from the bench's operating point. tb/release.sp (1 mA, 5 mA from 3 us, 1 mA again from 6 us, CLK and EN from inverters) shows the state after an ordinary release. On commit 07b6728 (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20`, core extracted) samples 1, 2, 10, 12, 14 and 20 of 20 were still oscillating 2 to 3 us after the release, with |VOUT-VREF| of 36.9 to 78.6 mV against 25 mV. A release to 0 mA does not enter the state, because VOUT then falls too slowly to fire the droop boost.
 
-## 2. Reach
+## 2. Cause
 
-The oscillation is a second stable state of the AP stage at 1 mA in this sample, and the design of commit 326cf4a has it too. Copies of the sample's run folder were run with ngspice and the same start-up file as signoff.
+Inner nodes of sample 2 were written out over the cycle. Each period runs as follows.
 
-| Run, ss_cold, sample 20 | VOUT | X |
-|---|---|---|
-| commit 326cf4a, accuracy bench as signoff runs it (`signoff sim ... accuracy --samples 20`) | no oscillation, error 3.7 mV | |
-| commit 326cf4a array, the same deck with eight more nodes saved | 81.9 mVpp, 0.5 to 2.5 us | 353 mVpp |
-| commit 326cf4a array, 1 mA, a 1 us step to 5 mA at 3 us, back to 1 mA at 4 us | steady before the step, 123.1 mVpp from 4.5 to 6 us after the release | 711 mVpp |
-| array of commit b3c1447, the same load schedule | 128.2 mVpp before the step, 2.6 mVpp after the release | |
+1. The droop boost pulls X to its floor (0.13 V), MPA delivers about 7 mA for 2 to 3 ns, and VOUT rises by about 110 mV.
+2. N1 falls back 2 ns after VOUT's minimum. M2, with VOUT now 70 mV high, lifts X to 0.88 V, well past the point where MPA cuts off (about 0.75 V at ss_cold).
+3. With MPA off, VOUT falls at the load current over 100 pF, 10 mV/ns. X comes back only on Ib (23 uA) and on the damping resistor towards DR, so it is still above MPA's cut-off when VOUT passes VREF.
+4. VOUT falls 40 mV below VREF, the detector fires again, and the cycle repeats.
 
-The operating point from which the accuracy bench starts is not quite settled in this sample (EAO moves from 0.99 to 1.10 V over the first 0.15 us), and whether that start falls into the oscillation depends on the time steps, which the saved nodes change. A release from 5 to 1 mA enters it in normal operation. The same schedule without mismatch gave no sustained oscillation at tt, ss_cold, ss_hot or ff_hot (VOUT within 3.6 mVpp from 0.5 to 2 us after the release, apart from the slow return at tt).
+The release enters the cycle because the clamp hands VOUT back with X at 1.36 V. Every sample enters it for a few cycles, and in about one sample in three the decay is too slow and the cycle holds.
 
-## 3. Open
+The following single changes were tried on copies of the run folders of samples 2 and 12 of the extracted netlist of commit 07b6728, with ngspice and signoff's start-up file. Each was judged on |VOUT-VREF| from 8 to 9 us.
 
-The cause is not traced. The state is the one that the boost_margin row leaves unmet, the boost engaged, here taken round a large-signal cycle with the clamp. No attempt has been made. The accuracy row stands in signoff/pending until it is mended.
+| Change | Sample 2 | Sample 12 |
+|--------|----------|-----------|
+| none | 71.4 mV | 78.6 mV |
+| MB's gate at VSS (no boost) | 3.7 mV | |
+| M10's gate at VSS (no clamp) | 73.4 mV | |
+| MW1's gate at VSS (no hold-off of the EA) | 71.8 mV | |
+| MDM's gate at VSS (boost not fed into the damping diode) | 78.2 mV | |
+| Ib 20% larger | 79.3 mV | 80.8 mV |
+| CN 1.5 and 2 times larger | 79.8 and 83.1 mV | 86.5 and 89.0 mV |
+| MBC's gate from an ideal copy of VK | 81.7 mV | 90.4 mV |
+| 20 kOhm in parallel with RDP (about 10 kOhm) | 3.7 mV | 2.5 mV |
+
+The boost sustains the cycle and the clamp does not. Ib alone is too small to bring X back in time, whereas a lower damping resistor ties X to the 10 pF damping capacitor, whose voltage stays near X's rest level throughout, so X's swing past cut-off and its return are both cut short.
+
+## 3. Attempts
+
+Each attempt was run on the whole macro with the core drawn and extracted (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20`, then `load_step --corner ss_hot,ff_hot,tt,ss_cold`).
+
+| Attempt | Change | Release, 20 samples | Undershoot ss_hot / tt | Result |
+|---------|--------|---------------------|------------------------|--------|
+| 1 | detector pull-down MN1 at 22.4 um (11.2 uA), so that the boost rests further off | 19 met, one at 96.8 mV | | not kept |
+| 2 | MN1 at 25.6 um (12.8 uA) | 0.6 to 3.9 mV | 150.6 / 149.6 mV | undershoot row missed |
+| 3 | MN1 at 22.4 um and MB at 10.08 um (1:24) | 0.6 to 4.2 mV | 148.3 / 147.4 mV | not kept, the boost was weakened by 10 to 24 mV of undershoot |
+| 4 | RDP at 10 kOhm (l = 9.35 um) | 0.05 to 4.1 mV | 139.3 / 127.3 mV | kept |
+
+Attempts 1 to 3 mend the cycle by weakening the boost, which raises the undershoot of every load step. Attempt 4 acts at the cause and costs 0.9 mV of undershoot at ss_hot. The load step's ring fell from 8.5 to 3.0 mVpp at ss_hot and from 9.5 to 4.1 mVpp at ss_cold. The ripple at 5 mA rose from 9.54 to 9.66 mVpp at ff_hot. `signoff run signoff/core.toml` on the kept layout passed DRC, LVS and both margin rows, with 57.9 degrees of FVF margin at tt without load as the least. At 10 kOhm an earlier stage gave 38.3 degrees at ss_cold without load (doc/notes/ap-light-load.md, section 4), and the figures of the present stage are those of the README.
