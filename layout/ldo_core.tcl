@@ -859,7 +859,7 @@ lassign [column $x 0 {
     {fet mw2    p 1    0.5  1 w1    w1    vin   vin}
     {fet mw3    p 1    0.5  1 w1    eao   vin   vin}
     {res rds    1.41 0.52  1  dm    dr}
-    {res rdp    0.35 9.35  3  dm    x}
+    {res rdp    0.35 20.17 3  dm    x}
     {fet mbc    n 4.2  0.15 6 vk    x     bc    vss}
     {fet mb     n 4.2  0.15 3 n1    bc    vss   vss}
     {fet mdm    n 0.42 0.15 1 n1    pm    vss   vss}
