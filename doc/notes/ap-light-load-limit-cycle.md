@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-At ss_cold some mismatch samples of the whole macro fell into a sustained oscillation of about 57 MHz and 110 mVpp at 1 mA, with the code at 0. The accuracy row's run on commit b3c1447 gave 25.9 mV (mean plus three sigma) through one such sample, which started oscillating from the bench's operating point. tb/release.sp (1 mA, 5 mA from 3 us, 1 mA again from 6 us, CLK and EN from inverters) shows the state after an ordinary release. On commit 07b6728 (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20`, core extracted) samples 1, 2, 10, 12, 14 and 20 of 20 were still oscillating 2 to 3 us after the release, with |VOUT-VREF| of 36.9 to 78.6 mV against 25 mV. A release to 0 mA does not enter the state, because VOUT then falls too slowly to fire the droop boost.
+At ss_cold some mismatch samples of the whole macro fell into a sustained oscillation of about 57 MHz and 110 mVpp at 1 mA, with the code at 0. The accuracy row's run on commit b3c1447 gave 25.9 mV (mean plus three sigma) through one such sample, which started oscillating from the bench's operating point. tb/release.sp (1 mA, 5 mA from 3 us, 1 mA again from 6 us, CLK and EN from inverters) shows the state after an ordinary release. On commit 07b6728 (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20`, core extracted, with the load then scaled at 5 mA only) samples 1, 2, 10, 12, 14 and 20 of 20 were still oscillating 2 to 3 us after the release, with |VOUT-VREF| of 36.9 to 78.6 mV against 25 mV. A release to 0 mA does not enter the state, because VOUT then falls too slowly to fire the droop boost.
 
 ## 2. Cause
 
@@ -29,7 +29,7 @@ The following single changes were tried on copies of the run folders of samples 
 | MBC's gate from an ideal copy of VK | 81.7 mV | 90.4 mV |
 | 20 kOhm in parallel with RDP (about 10 kOhm) | 3.7 mV | 2.5 mV |
 
-The boost sustains the cycle and the clamp does not. Ib alone is too small to bring X back in time, whereas a lower damping resistor ties X to the 10 pF damping capacitor, whose voltage stays near X's rest level throughout, so X's swing past cut-off and its return are both cut short.
+The boost sustains the cycle and the clamp does not. Ib alone is too small to bring X back in time, whereas DR, the damping capacitor's node, stays within 0.36 to 0.39 V over the cycle, near X's rest level. A lower damping resistor ties X more closely to it, which is the reading of why the last change ends the cycle; its waveforms were not written out.
 
 ## 3. Attempts
 
@@ -40,6 +40,10 @@ Each attempt was run on the whole macro with the core drawn and extracted (`sign
 | 1 | detector pull-down MN1 at 22.4 um (11.2 uA), so that the boost rests further off | 19 met, one at 96.8 mV | | not kept |
 | 2 | MN1 at 25.6 um (12.8 uA) | 0.6 to 3.9 mV | 150.6 / 149.6 mV | undershoot row missed |
 | 3 | MN1 at 22.4 um and MB at 10.08 um (1:24) | 0.6 to 4.2 mV | 148.3 / 147.4 mV | not kept, the boost was weakened by 10 to 24 mV of undershoot |
-| 4 | RDP at 10 kOhm (l = 9.35 um) | 0.05 to 4.1 mV | 139.3 / 127.3 mV | kept |
+| 4 | RDP at 10 kOhm (l = 9.35 um) | 0.05 to 4.1 mV | 139.3 / 127.3 mV | not kept, fvf_margin_mismatch 32.4 deg |
 
-Attempts 1 to 3 mend the cycle by weakening the boost, which raises the undershoot of every load step. Attempt 4 acts at the cause and costs 0.9 mV of undershoot at ss_hot. The load step's ring fell from 8.5 to 3.0 mVpp at ss_hot and from 9.5 to 4.1 mVpp at ss_cold. The ripple at 5 mA rose from 9.54 to 9.66 mVpp at ff_hot. `signoff run signoff/core.toml` on the kept layout passed DRC, LVS and both margin rows, with 57.9 degrees of FVF margin at tt without load as the least. At 10 kOhm an earlier stage gave 38.3 degrees at ss_cold without load (doc/notes/ap-light-load.md, section 4), and the figures of the present stage are those of the README.
+Attempts 1 to 3 mend the cycle by weakening the boost, which raises the undershoot of every load step. Attempt 4 acts at the cause and cost 0.9 mV of undershoot at ss_hot. It lowered the load step's ring from 8.5 to 3.0 mVpp at ss_hot and from 9.5 to 4.1 mVpp at ss_cold, met the accuracy row (4.17 mV) and passed `signoff run signoff/core.toml`. The ripple at 5 mA rose from 9.54 to 9.66 mVpp at ff_hot, and the listed crossing miss at ff, 85 C, 1.62 V rose from 173.0 to 175.8 mV. The CI run of commit 4493117 then gave 32.4 degrees of FVF margin at ss_cold without load in sample 17 of 20 (fvf_margin_mismatch, at least 45), a row that the 20 kOhm resistor meets, so the change was taken back on commit 8aa1990. An earlier stage had shown the same trade, 38.3 degrees at ss_cold without load at 10 kOhm (doc/notes/ap-light-load.md, section 4).
+
+## 4. Status
+
+The circuit is that of commit 07b6728. accuracy_release and accuracy stand in signoff/pending. No resistor between 10 and 20 kOhm was run. A value there, checked against fvf_margin_mismatch at ss_cold without load and against the release row, is the next thing to try.

@@ -42,4 +42,4 @@ With the bleed in place the tightest FVF figure was 47.2 degrees at ss_cold with
 | 20 kOhm  | 60.0 | 51.0    | 55.9   |
 | 25 kOhm  | 63.1 | 52.2    | 59.3   |
 
-At 25 kOhm the figure at ff_hot with 5 mA fell to 48.3 degrees, so the gain at the other corners was not worth it. The resistor is now 10 kOhm (doc/notes/ap-light-load-limit-cycle.md), where the later stage keeps more than 45 degrees.
+At 25 kOhm the figure at ff_hot with 5 mA fell to 48.3 degrees, so the gain at the other corners was not worth it.

@@ -10,8 +10,6 @@ The gate of the NMOS (MDN) now sits one diode drop above its source, set by MDG 
 
 ## 3. Later values
 
-The light-load resistor was then set to 20 kOhm and MDN to 1:6 of MDG, for the FVF margin without load and for the margin at ff_hot with 5 mA under mismatch. MDN then measures about 4.5 kOhm at 1.5 mA and 2 kOhm at 5 mA at tt.
+The light-load resistor is now 20 kOhm and MDN is 1:6 to MDG, for the FVF margin without load and for the margin at ff_hot with 5 mA under mismatch. MDN then measures about 4.5 kOhm at 1.5 mA and 2 kOhm at 5 mA at tt.
 
 With MPA at 170 fingers, MDN is 1:10 to MDG, the damping capacitor is 8 pF, and MD's current is also fed into MDG while the boost conducts (see the notes on the pass device and the engaged boost).
-
-The light-load resistor is now 10 kOhm, which ends a relaxation cycle after a release to 1 mA (doc/notes/ap-light-load-limit-cycle.md).
