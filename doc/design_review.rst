@@ -357,6 +357,6 @@ case, the fix and the run that covers it.
      - At ss_cold some mismatch samples stayed in a 57 MHz cycle after a
        5 to 1 mA release, X overrunning MPA's cut-off and the boost firing.
      - high
-     - None yet. Four recorded attempts
+     - None yet. Five recorded attempts
        (doc/notes/ap-light-load-limit-cycle.md).
      - release row accuracy_release, pending

@@ -72,7 +72,7 @@ The figures below come from `signoff run signoff/amaldo.toml --only spec` on com
 | Ripple while the load falls from 5 to 3.5 mA over 10 us (project row) | at most 10 mVpp | 7.49 mVpp | ss_cold at 1.98 V only | met, extracted |
 | \|VOUT-VREF\| at 5 mA, whole circuit | at most 25 mV | 2.43 mV | ss_hot | met, extracted |
 | \|VOUT-VREF\| from 1 to 5 mA, mean + 3 sigma, 20 samples | at most 25 mV | 25.9 mV | ss_cold | missed, extracted; in signoff/pending |
-| \|VOUT-VREF\| 2 to 3 us after a 5 to 1 mA release, every one of 20 samples (project row) | at most 25 mV | 78.6 mV | ss_cold | missed, extracted; in signoff/pending |
+| \|VOUT-VREF\| 2 to 3 us after a 5 to 1 mA release, every one of 20 samples (project row) | at most 25 mV | 108.4 mV | ss_cold | missed, extracted; in signoff/pending |
 | EN to 2% of final at 1 mA | at most 2 us | 1.27 us | ss_cold | met, extracted |
 | Coarse step over the mean, 1.62 and 1.98 V | 0.5 to 1.5 | 0.997 to 1.003 | ff_hot | met, schematic |
 | Quiescent current, clock running, tt | at most 120 uA | 111.9 uA | tt | met, extracted |
@@ -87,7 +87,7 @@ The figures below come from `signoff run signoff/amaldo.toml --only spec` on com
 | Supply rejection at 1 MHz, 5 mA (stretch) | at most -14 dB | -5.4 dB | ss_hot | missed, extracted |
 | Model against transistors, controller bench, controller flow | | | | not built yet |
 
-The accuracy row misses through one of its 20 samples, which starts in a relaxation cycle of the AP stage at 1 mA; the other 19 are within 3.5 mV. The release row, not in the run named above, shows the same cycle after a 5 to 1 mA release in six of 20 samples (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20` on the circuit of commit 07b6728, with the load then scaled at 5 mA only). Both rows stand in signoff/pending with four recorded attempts (doc/notes/ap-light-load-limit-cycle.md). The quiescent row is judged at tt. The same bench gives 270.6 uA at ff_hot, 102.2 uA at ss_cold and 98.4 uA at ss_hot (`signoff sim signoff/amaldo.toml quiescent --corner ff_hot,ss_cold,ss_hot` on commit b3c1447); the datasheet must state the ff_hot figure.
+The accuracy row misses through one of its 20 samples, which starts in a relaxation cycle of the AP stage at 1 mA; the other 19 are within 3.5 mV. The release row, not in the run named above, shows the same cycle after a 5 to 1 mA release in three of 20 samples, the worst at 108.4 mV (`signoff sim signoff/amaldo.toml release --corner ss_cold --samples 20` on commit cf10713, 2026-12-23, whose circuit is that of 07b6728). Both rows stand in signoff/pending with five recorded attempts (doc/notes/ap-light-load-limit-cycle.md). The quiescent row is judged at tt. The same bench gives 270.6 uA at ff_hot, 102.2 uA at ss_cold and 98.4 uA at ss_hot (`signoff sim signoff/amaldo.toml quiescent --corner ff_hot,ss_cold,ss_hot` on commit b3c1447); the datasheet must state the ff_hot figure.
 
 The project's rows on the blocks' budgets, judged in the same run:
 
