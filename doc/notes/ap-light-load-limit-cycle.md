@@ -43,9 +43,9 @@ Each attempt was run on the whole macro with the core drawn and extracted (`sign
 | 4 | RDP at 10 kOhm (l = 9.35 um) | 0.05 to 4.1 mV | 139.3 / 127.3 mV | not kept, fvf_margin_mismatch 32.4 deg |
 | 5 | RDP at 12 kOhm (l = 11.1 um), a 2 pF gate capacitor on VG (MCVG, W/L 88/3) and a 0.35 uA dead zone on PM (MPZ from PB) | 0.1 to 3.0 mV, one at 59.9 mV | 121.7 / 123.2 mV, but 117.8 mVpp of ripple at ss_hot at light load | not kept |
 
-Attempts 1 to 3 mend the cycle by weakening the boost, which raises the undershoot of every load step. Attempt 4 acts at the cause and cost 0.9 mV of undershoot at ss_hot. It lowered the load step's ring from 8.5 to 3.0 mVpp at ss_hot and from 9.5 to 4.1 mVpp at ss_cold, met the accuracy row (4.17 mV) and passed `signoff run signoff/core.toml`. The ripple at 5 mA rose from 9.54 to 9.66 mVpp at ff_hot, and the listed crossing miss at ff, 85 C, 1.62 V rose from 173.0 to 175.8 mV. The CI run of commit 4493117 then gave 32.4 degrees of FVF margin at ss_cold without load in sample 17 of 20 (fvf_margin_mismatch, at least 45), a row that the 20 kOhm resistor meets, so the change was taken back on commit 8aa1990. An earlier stage had shown the same trade, 38.3 degrees at ss_cold without load at 10 kOhm (doc/notes/ap-light-load.md, section 4).
+Attempts 1 to 3 mend the cycle by weakening the boost, which raises the undershoot of every load step. Attempt 4 acts at the cause and cost 0.9 mV of undershoot at ss_hot. It lowered the load step's ring from 8.5 to 3.0 mVpp at ss_hot and from 9.5 to 4.1 mVpp at ss_cold, met the accuracy row (4.17 mV) and passed `signoff run signoff/core.toml`. The ripple at 5 mA rose from 9.54 to 9.66 mVpp at ff_hot, and the listed crossing miss at ff, 85 C, 1.62 V rose from 173.0 to 175.8 mV. The CI run of commit 4493117 then gave 32.4 degrees of FVF margin at ss_cold without load in sample 17 of 20 (fvf_margin_mismatch, at least 45), a row that the 20 kOhm resistor meets, so the change was taken back on commit 8aa1990. An earlier stage had given 38.3 degrees at ss_cold without load at 10 kOhm (doc/notes/ap-light-load.md, section 4); whether MDM, below, was behind that figure too was not run.
 
-The margin of attempt 4 was traced afterwards, on copies of the loop bench's run folders (ss_cold, no load), and it was not the resistor. The draw of that layout's sample 17 gives 36.9 degrees with RDP set back to 20 kOhm too, and the sample of sample 17 of the committed layout's draw gives 59.3 degrees with RDP at 10 kOhm. The operating point of the failing sample differs in PM (0.56 V against 0.75 V) and VG (1.47 V against 1.38 V): MDM, a minimum device like MD, carries enough current at rest to feed VG, and MDN then takes the damping resistor well below RDP. With MDM's gate at VSS the sample gives 56.3 degrees; with a current of 0.1, 0.25 and 0.5 uA from VIN into PM, so that MPM conducts only above it, 39.3, 54.4 and 56.2 degrees. The committed layout's draw has no such sample (55.0 degrees at worst), so the row holds there. This weakness stands in signoff/pending as design:boost_copy_mismatch.
+The margin of attempt 4 was traced afterwards, on copies of the loop bench's run folders (ss_cold, no load), and it was not the resistor. The draw of that layout's sample 17 gives 36.9 degrees with RDP set back to 20 kOhm too, and sample 17 of the committed layout's draw gives 59.3 degrees with RDP at 10 kOhm. The operating point of the failing sample differs in PM (0.56 V against 0.75 V) and VG (1.47 V against 1.38 V): MDM, a minimum device like MD, carries enough current at rest to feed VG, and MDN then takes the damping resistor well below RDP. With MDM's gate at VSS the sample gives 56.3 degrees; with an ideal current of 0.1, 0.25 and 0.5 uA from VIN into PM, so that MPM conducts only above it, 39.3, 54.4 and 56.2 degrees. The committed layout's draw has no such sample (55.0 degrees at worst), so the row holds there. This weakness stands in signoff/pending as design:boost_copy_mismatch.
 
 Attempt 5 added that dead zone, and two changes tried first on copies of the release bench's run folders of commit cf10713 (samples 3, 7 and 17, all in the cycle at 20 kOhm):
 
@@ -60,7 +60,7 @@ Attempt 5 added that dead zone, and two changes tried first on copies of the rel
 | MB 20% and 40% narrower | | | 103.4 and 94.6 mV |
 | RDP at 12 kOhm, 2 pF on VG, 0.35 uA dead zone | 0.3 mV | 0.5 mV | 1.7 mV |
 
-The last line was drawn and extracted (DRC-clean layout, LVS matched by signoff's netgen run). Its own draw then left sample 3 in the cycle until 2.45 us after the release (59.9 mV); on a copy, 10 kOhm ended it (2.9 mV) and 2 pF more on VG did not (61.0 mV). The loop bench at ss_cold and ff_hot, with and without load, 20 samples, met every margin (FVF margin 57.2 degrees at worst), but the boost margin at ff_hot and 5 mA fell from 27.1 to 26.1 degrees. The load step at ff, 85 C, 1.62 V gave 174.1 mV of undershoot after a release (173.0 before). At ss_hot the capacitor on VG set the stage oscillating at light load (117.8 mVpp): without load VG's diode carries nanoamps, so the capacitor holds VG at its heavy-load level for microseconds after a release, and MDN stays on. Without the capacitor the same run gives 0.03 mVpp. A 0.25 uA bleed into VG bounded that memory, but with RDP at 10 kOhm it took the FVF margin without load at ss_cold to 39.8 degrees and the undershoot at ss_hot to 150.7 mV. The capacitor on VG did lower the undershoot at ss_hot from 140.6 to 121.7 mV at 12 kOhm, which was not pursued in this issue.
+The last line was drawn and extracted, and signoff's netgen run matched the layout to the schematic; DRC (`signoff run signoff/core.toml`) was not run on it. Its own draw then left sample 3 in the cycle until 2.45 us after the release (59.9 mV); on a copy, 10 kOhm ended it (2.9 mV) and 2 pF more on VG did not (61.0 mV). The loop bench at ss_cold and ff_hot, with and without load, 20 samples, met every margin (FVF margin 57.2 degrees at worst), but the boost margin at ff_hot and 5 mA fell from 27.1 to 26.1 degrees. The load step at ff, 85 C, 1.62 V gave 174.1 mV of undershoot after a release (173.0 before). At ss_hot the capacitor on VG set the stage oscillating at light load (117.8 mVpp): without load VG's diode carries nanoamps, so the capacitor holds VG at its heavy-load level for microseconds after a release, and MDN stays on. Without the capacitor the same run gives 0.03 mVpp. A 0.25 uA bleed into VG bounded that memory, but with RDP at 10 kOhm it took the FVF margin without load at ss_cold to 39.8 degrees and the undershoot at ss_hot to 150.7 mV. The capacitor on VG did lower the undershoot at ss_hot from 140.6 to 121.7 mV at 12 kOhm, which was not pursued in this issue.
 
 ## 4. Status
 
